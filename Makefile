@@ -29,7 +29,10 @@ signoff: setup all
 	signoff run signoff/nictri.toml
 
 # Datasheet plots from the last sign-off run
-.PHONY: plots
-plots:
+.PHONY: plots plot-setup
+plot-setup: setup
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+
+plots: plot-setup
 	$(PYTHON) scripts/plot_curves.py --inl build/signoff/nictri/spec/inl/tt_sample_*/levels.txt \
 		--step build/signoff/nictri/spec/settling/tt/wave.txt --run "$(RUN)"
