@@ -10,9 +10,8 @@ Vvddd vddd 0 {vddd}
 Iref 0 iref 25u
 Rref iref 0 1meg
 Xreference vdda 0 iref 0 0 0 vdda imn nictri_refmirror
-Xbias vdda 0 imn vbn vbp ibb nictri_gbias
-Xboost0 vdda 0 ibb xp zn vbfp vbkp vbfn vbkn vcp vcn nictri_boostbias
-Xboost1 vdda 0 ibb xp zn vbfp vbkp vbfn vbkn vcp vcn nictri_boostbias
+Xbias vdda 0 imn vbn vbp ibnc ibpc nictri_gbias
+Xcascode vdda 0 ibnc ibpc vbnc vbpc nictri_casbias
 Xdump vdda 0 vdump nictri_dumpbias
 
 * one slice with pos, neg and dmp all low and the clock low
@@ -24,7 +23,7 @@ Rneg neg 0 500
 Rdmp dmp 0 500
 Vsense_a vdda slice_vdda 0
 Vsense_s slice_vss 0 0
-Xslice slice_vdda vddd slice_vss clk pos neg dmp vbn vbp xp zn vbfp vbkp vbfn vbkn vcp vcn vdump outp outn nictri_slice
+Xslice slice_vdda vddd slice_vss clk pos neg dmp vbn vbp vbnc vbpc vdump outp outn nictri_slice
 
 * outputs held at 600 mV through 50 ohm
 Vsense_p outp load_p 0

@@ -10,9 +10,8 @@ Vvddd vddd 0 {vddd}
 Iref 0 iref 25u
 Rref iref 0 1meg
 Xreference vdda 0 iref 0 0 0 vdda imn nictri_refmirror
-Xbias vdda 0 imn vbn vbp ibb nictri_gbias
-Xboost0 vdda 0 ibb xp zn vbfp vbkp vbfn vbkn vcp vcn nictri_boostbias
-Xboost1 vdda 0 ibb xp zn vbfp vbkp vbfn vbkn vcp vcn nictri_boostbias
+Xbias vdda 0 imn vbn vbp ibnc ibpc nictri_gbias
+Xcascode vdda 0 ibnc ibpc vbnc vbpc nictri_casbias
 Xdump vdda 0 vdump nictri_dumpbias
 
 * 100 MHz clock and the controls through their source resistance
@@ -26,9 +25,9 @@ Rneg neg_drive neg 500
 Rdmp dmp 0 500
 
 * slice with its sink off, so only the source section moves
-Xsource vdda vddd 0 clk pos neg dmp 0 vbp xp zn vbfp vbkp vbfn vbkn vcp vcn vdump outp_a outn_a nictri_slice
+Xsource vdda vddd 0 clk pos neg dmp 0 vbp vbnc vbpc vdump outp_a outn_a nictri_slice
 * slice with its source off, so only the sink section moves
-Xsink vdda vddd 0 clk pos neg dmp vbn vdda xp zn vbfp vbkp vbfn vbkn vcp vcn vdump outp_b outn_b nictri_slice
+Xsink vdda vddd 0 clk pos neg dmp vbn vdda vbnc vbpc vdump outp_b outn_b nictri_slice
 
 * outputs held at 600 mV plus and minus the offset through 50 ohm
 Vsense_pa outp_a load_pa 0

@@ -9,7 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-CELLS = ["nictri_slice", "nictri_dummy", "nictri_boostbias", "nictri_gbias", "nictri_refmirror", "nictri_dumpbias"]
+CELLS = ["nictri_slice", "nictri_dummy", "nictri_casbias", "nictri_gbias", "nictri_refmirror", "nictri_dumpbias"]
 
 
 def spice_init(folder):

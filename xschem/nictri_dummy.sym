@@ -7,14 +7,15 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -100 -20 100 -20 {}
-L 4 100 -20 100 20 {}
-L 4 100 20 -100 20 {}
-L 4 -100 20 -100 -20 {}
-L 4 -30 -40 -30 -20 {}
-L 4 0 20 0 40 {}
-B 5 -32.5 -42.5 -27.5 -37.5 {name=vdda dir=inout}
-B 5 -2.5 37.5 2.5 42.5 {name=vss dir=inout}
-T {vdda} -26 -16 0 0 0.15 0.15 {}
-T {@symname} -60 -10 0 0 0.3 0.3 {}
-T {@name} 105 -40 0 0 0.2 0.2 {}
+L 4 -100 -60 100 -60 {}
+L 4 100 -60 100 60 {}
+L 4 100 60 -100 60 {}
+L 4 -100 60 -100 -60 {}
+L 4 0 -80 0 -60 {}
+L 4 0 60 0 80 {}
+B 5 -2.5 -82.5 2.5 -77.5 {name=vdda dir=inout}
+B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
+T {vdda} 0 -56 0 0 0.2 0.2 {hcenter=true}
+T {vss} 0 44 0 0 0.2 0.2 {hcenter=true}
+T {@symname} 0 12 0 0 0.3 0.3 {hcenter=true}
+T {@name} 95 -78 0 1 0.2 0.2 {}

@@ -5,56 +5,106 @@ V {}
 S {}
 E {}
 T {Global bias} -400 -420 0 0 0.8 0.8 {weight=bold}
-T {Replicas of the slice's source and sink at half size carry the master current, so vbp and vbn} -400 -380 0 0 0.3 0.3 {}
-T {copy it into every slice, and one mirror sends the booster bias current to both ends of the array.} -400 -350 0 0 0.3 0.3 {}
-T {Source replica} 130 -90 0 0 0.5 0.5 {weight=bold}
-T {half of a slice's source, 37.5 uA} 380 -10 0 0 0.2 0.2 {layer=8}
-T {filters vbp with Cp} 380 150 0 0 0.2 0.2 {layer=8}
-T {holds vbp to vdda} 380 310 0 0 0.2 0.2 {layer=8}
-T {Sink replica} 130 560 0 0 0.5 0.5 {weight=bold}
-T {copies the master current into the sink replica} 380 640 0 0 0.2 0.2 {layer=8}
-T {half of a slice's sink} 380 800 0 0 0.2 0.2 {layer=8}
-T {holds vbn to ground} 380 960 0 0 0.2 0.2 {layer=8}
-T {Booster bias current} 130 1210 0 0 0.5 0.5 {weight=bold}
-T {20 uA with its drain near 0.35 V, shared by the two booster bias slices} 380 1290 0 0 0.2 0.2 {layer=8}
 T {Ports} -400 -300 0 0 0.5 0.5 {weight=bold}
-N 250 -10 250 -30 {lab=vdda}
-N 210 20 190 20 {lab=imn}
-N 250 20 290 20 {lab=vdda}
-N 250 50 250 70 {lab=imn}
-N 230 150 230 130 {lab=imn}
-N 230 210 230 230 {lab=vbp}
-N 230 310 230 290 {lab=vdda}
-N 230 370 230 390 {lab=vbp}
-N 250 640 250 620 {lab=vdda}
-N 210 670 190 670 {lab=imn}
-N 250 670 290 670 {lab=vdda}
-N 250 700 250 720 {lab=vbn}
-N 250 800 250 780 {lab=vbn}
-N 210 830 190 830 {lab=vbn}
-N 250 830 290 830 {lab=vss}
-N 250 860 250 880 {lab=vss}
-N 230 960 230 940 {lab=vbn}
-N 230 1020 230 1040 {lab=vss}
-N 250 1290 250 1270 {lab=vdda}
-N 210 1320 190 1320 {lab=imn}
-N 250 1320 290 1320 {lab=vdda}
-N 250 1350 250 1370 {lab=ibb}
-C {lab_pin.sym} 250 -30 0 0 {name=l1 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 190 20 0 0 {name=l2 sig_type=std_logic lab=imn}
-C {lab_pin.sym} 290 20 0 1 {name=l3 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 250 70 0 0 {name=l4 sig_type=std_logic lab=imn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 230 20 0 0 {name=Mpd
-l=2u
-w=480u
-ng=32
+T {Source bias} 130 -150 0 0 0.5 0.5 {weight=bold}
+T {half a slice source at the
+same density sets vbp from imn} 380 -30 0 0 0.2 0.2 {layer=8}
+T {filters vbp} 830 -30 0 0 0.2 0.2 {layer=8}
+T {decouples vbp to vdda} 1280 -30 0 0 0.2 0.2 {layer=8}
+T {Sink bias} 1630 -150 0 0 0.5 0.5 {weight=bold}
+T {mirrors imn into the nmos diode} 1880 -30 0 0 0.2 0.2 {layer=8}
+T {half a slice sink, 5%
+wider to balance the sink
+against the source current} 1880 130 0 0 0.2 0.2 {layer=8}
+T {decouples vbn} 2330 -30 0 0 0.2 0.2 {layer=8}
+T {Cascode bias currents} 2680 -150 0 0 0.5 0.5 {weight=bold}
+T {about 100 uA in each nmos
+cascode bias diode, so it
+recovers from switching kicks} 2930 -30 0 0 0.2 0.2 {layer=8}
+T {about 100 uA in each pmos
+cascode bias diode} 3380 -30 0 0 0.2 0.2 {layer=8}
+N 250 -30 250 -50 {lab=vdda}
+N 250 30 250 50 {lab=imn}
+N 210 0 190 0 {lab=imn}
+N 190 0 190 50 {lab=imn}
+N 190 50 250 50 {lab=imn}
+N 250 0 255 0 {lab=vdda}
+N 255 0 255 -30 {lab=vdda}
+N 255 -30 250 -30 {lab=vdda}
+N 700 -30 700 -50 {lab=imn}
+N 700 30 700 50 {lab=vbp}
+N 1150 -30 1150 -50 {lab=vdda}
+N 1150 30 1150 50 {lab=vbp}
+N 1750 -30 1750 -50 {lab=vdda}
+N 1750 30 1750 80 {lab=vbn}
+N 1750 80 1790 80 {lab=vbn}
+N 1710 0 1690 0 {lab=imn}
+N 1750 0 1755 0 {lab=vdda}
+N 1755 0 1755 -30 {lab=vdda}
+N 1755 -30 1750 -30 {lab=vdda}
+N 1750 130 1750 80 {lab=vbn}
+N 1750 190 1750 210 {lab=vss}
+N 1710 160 1690 160 {lab=vbn}
+N 1690 160 1690 80 {lab=vbn}
+N 1690 80 1750 80 {lab=vbn}
+N 1750 160 1755 160 {lab=vss}
+N 1755 160 1755 190 {lab=vss}
+N 1755 190 1750 190 {lab=vss}
+N 2200 -30 2200 -50 {lab=vbn}
+N 2200 30 2200 50 {lab=vss}
+N 2800 -30 2800 -50 {lab=vdda}
+N 2800 30 2800 50 {lab=ibnc}
+N 2760 0 2740 0 {lab=imn}
+N 2800 0 2805 0 {lab=vdda}
+N 2805 0 2805 -30 {lab=vdda}
+N 2805 -30 2800 -30 {lab=vdda}
+N 3250 -30 3250 -50 {lab=ibpc}
+N 3250 30 3250 50 {lab=vss}
+N 3210 0 3190 0 {lab=vbn}
+N 3250 0 3255 0 {lab=vss}
+N 3255 0 3255 30 {lab=vss}
+N 3255 30 3250 30 {lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 230 0 0 0 {name=Mpd
+l=1.05u
+w=105u
+ng=7
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 230 130 0 0 {name=l5 sig_type=std_logic lab=imn}
-C {lab_pin.sym} 230 230 0 0 {name=l6 sig_type=std_logic lab=vbp}
-C {sg13g2_pr/rppd.sym} 230 180 0 0 {name=Rp
+C {sg13g2_pr/sg13_lv_pmos.sym} 1730 0 0 0 {name=Mpm
+l=1.05u
+w=105u
+ng=7
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1730 160 0 0 {name=Mnd
+l=7u
+w=105u
+ng=10
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2780 0 0 0 {name=Mpc
+l=1.05u
+w=560u
+ng=40
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3230 0 0 0 {name=Mnc
+l=7u
+w=520u
+ng=52
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/rppd.sym} 700 0 0 0 {name=Rp
 w=0.5u
 l=10u
 model=rppd
@@ -63,58 +113,18 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 230 290 0 0 {name=l7 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 230 390 0 0 {name=l8 sig_type=std_logic lab=vbp}
-C {sg13g2_pr/cap_cmim.sym} 230 340 0 0 {name=Cp
+C {sg13g2_pr/cap_cmim.sym} 1150 0 0 0 {name=Cp
 model=cap_cmim
 w=20u
 l=20u
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 250 620 0 0 {name=l9 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 190 670 0 0 {name=l10 sig_type=std_logic lab=imn}
-C {lab_pin.sym} 290 670 0 1 {name=l11 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 250 720 0 0 {name=l12 sig_type=std_logic lab=vbn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 230 670 0 0 {name=Mpm
-l=2u
-w=480u
-ng=32
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 250 780 0 0 {name=l13 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 190 830 0 0 {name=l14 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 290 830 0 1 {name=l15 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 250 880 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 230 830 0 0 {name=Mnd
-l=8u
-w=150u
-ng=10
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 230 940 0 0 {name=l17 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 230 1040 0 0 {name=l18 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 230 990 0 0 {name=Cn
+C {sg13g2_pr/cap_cmim.sym} 2200 0 0 0 {name=Cn
 model=cap_cmim
 w=20u
 l=20u
 m=1
-spiceprefix=X
-}
-C {lab_pin.sym} 250 1270 0 0 {name=l19 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 190 1320 0 0 {name=l20 sig_type=std_logic lab=imn}
-C {lab_pin.sym} 290 1320 0 1 {name=l21 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 250 1370 0 0 {name=l22 sig_type=std_logic lab=ibb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 230 1320 0 0 {name=Mpb
-l=2u
-w=196u
-ng=14
-m=1
-model=sg13_lv_pmos
 spiceprefix=X
 }
 C {iopin.sym} -250 -220 0 0 {name=p1 lab=vdda}
@@ -122,4 +132,23 @@ C {iopin.sym} -250 -180 0 0 {name=p2 lab=vss}
 C {ipin.sym} -250 -140 0 0 {name=p3 lab=imn}
 C {opin.sym} -250 -100 0 0 {name=p4 lab=vbn}
 C {opin.sym} -250 -60 0 0 {name=p5 lab=vbp}
-C {opin.sym} -250 -20 0 0 {name=p6 lab=ibb}
+C {opin.sym} -250 -20 0 0 {name=p6 lab=ibnc}
+C {opin.sym} -250 20 0 0 {name=p7 lab=ibpc}
+C {lab_pin.sym} 250 -50 0 0 {name=l8 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 250 50 0 1 {name=l9 sig_type=std_logic lab=imn}
+C {lab_pin.sym} 700 -50 0 0 {name=l10 sig_type=std_logic lab=imn}
+C {lab_pin.sym} 700 50 0 0 {name=l11 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1150 -50 0 0 {name=l12 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1150 50 0 0 {name=l13 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1750 -50 0 0 {name=l14 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1790 80 0 1 {name=l15 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1690 0 0 0 {name=l16 sig_type=std_logic lab=imn}
+C {lab_pin.sym} 1750 210 0 0 {name=l17 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2200 -50 0 0 {name=l18 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2200 50 0 0 {name=l19 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2800 -50 0 0 {name=l20 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 2800 50 0 0 {name=l21 sig_type=std_logic lab=ibnc}
+C {lab_pin.sym} 2740 0 0 0 {name=l22 sig_type=std_logic lab=imn}
+C {lab_pin.sym} 3250 -50 0 0 {name=l23 sig_type=std_logic lab=ibpc}
+C {lab_pin.sym} 3250 50 0 0 {name=l24 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3190 0 0 0 {name=l25 sig_type=std_logic lab=vbn}

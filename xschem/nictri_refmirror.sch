@@ -106,7 +106,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 830 160 0 0 {name=Mf
 l=4u
-w=43.7u
+w=46u
 ng=92
 m=1
 model=sg13_lv_nmos

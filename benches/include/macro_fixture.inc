@@ -39,24 +39,3 @@ Vcm_p vcm_p 0 0.6
 Vsense_n outn load_n 0
 Rload_n load_n vcm_n 50
 Vcm_n vcm_n 0 0.6
-
-* start each booster loop near its level
-* The array's 32 booster loops do not find their operating point from zero, so every
-* common node, rail and fold node is set near its level as a fraction of vdd.
-.nodeset v(xdut.xarray.xslice0.ps)={0.814*vdd} v(xdut.xarray.xslice0.ns)={0.22*vdd} v(xdut.xarray.xslice0.rp)={0.814*vdd-0.48} v(xdut.xarray.xslice0.rn)={0.22*vdd+0.4} v(xdut.xarray.xslice0.fp)={vdd-0.33} v(xdut.xarray.xslice0.fn)=0.31
-.nodeset v(xdut.xarray.xslice1.ps)={0.814*vdd} v(xdut.xarray.xslice1.ns)={0.22*vdd} v(xdut.xarray.xslice1.rp)={0.814*vdd-0.48} v(xdut.xarray.xslice1.rn)={0.22*vdd+0.4} v(xdut.xarray.xslice1.fp)={vdd-0.33} v(xdut.xarray.xslice1.fn)=0.31
-.nodeset v(xdut.xarray.xslice2.ps)={0.814*vdd} v(xdut.xarray.xslice2.ns)={0.22*vdd} v(xdut.xarray.xslice2.rp)={0.814*vdd-0.48} v(xdut.xarray.xslice2.rn)={0.22*vdd+0.4} v(xdut.xarray.xslice2.fp)={vdd-0.33} v(xdut.xarray.xslice2.fn)=0.31
-.nodeset v(xdut.xarray.xslice3.ps)={0.814*vdd} v(xdut.xarray.xslice3.ns)={0.22*vdd} v(xdut.xarray.xslice3.rp)={0.814*vdd-0.48} v(xdut.xarray.xslice3.rn)={0.22*vdd+0.4} v(xdut.xarray.xslice3.fp)={vdd-0.33} v(xdut.xarray.xslice3.fn)=0.31
-.nodeset v(xdut.xarray.xslice4.ps)={0.814*vdd} v(xdut.xarray.xslice4.ns)={0.22*vdd} v(xdut.xarray.xslice4.rp)={0.814*vdd-0.48} v(xdut.xarray.xslice4.rn)={0.22*vdd+0.4} v(xdut.xarray.xslice4.fp)={vdd-0.33} v(xdut.xarray.xslice4.fn)=0.31
-.nodeset v(xdut.xarray.xslice5.ps)={0.814*vdd} v(xdut.xarray.xslice5.ns)={0.22*vdd} v(xdut.xarray.xslice5.rp)={0.814*vdd-0.48} v(xdut.xarray.xslice5.rn)={0.22*vdd+0.4} v(xdut.xarray.xslice5.fp)={vdd-0.33} v(xdut.xarray.xslice5.fn)=0.31
-.nodeset v(xdut.xarray.xslice6.ps)={0.814*vdd} v(xdut.xarray.xslice6.ns)={0.22*vdd} v(xdut.xarray.xslice6.rp)={0.814*vdd-0.48} v(xdut.xarray.xslice6.rn)={0.22*vdd+0.4} v(xdut.xarray.xslice6.fp)={vdd-0.33} v(xdut.xarray.xslice6.fn)=0.31
-.nodeset v(xdut.xarray.xslice7.ps)={0.814*vdd} v(xdut.xarray.xslice7.ns)={0.22*vdd} v(xdut.xarray.xslice7.rp)={0.814*vdd-0.48} v(xdut.xarray.xslice7.rn)={0.22*vdd+0.4} v(xdut.xarray.xslice7.fp)={vdd-0.33} v(xdut.xarray.xslice7.fn)=0.31
-.nodeset v(xdut.xarray.xslice8.ps)={0.814*vdd} v(xdut.xarray.xslice8.ns)={0.22*vdd} v(xdut.xarray.xslice8.rp)={0.814*vdd-0.48} v(xdut.xarray.xslice8.rn)={0.22*vdd+0.4} v(xdut.xarray.xslice8.fp)={vdd-0.33} v(xdut.xarray.xslice8.fn)=0.31
-.nodeset v(xdut.xarray.xslice9.ps)={0.814*vdd} v(xdut.xarray.xslice9.ns)={0.22*vdd} v(xdut.xarray.xslice9.rp)={0.814*vdd-0.48} v(xdut.xarray.xslice9.rn)={0.22*vdd+0.4} v(xdut.xarray.xslice9.fp)={vdd-0.33} v(xdut.xarray.xslice9.fn)=0.31
-.nodeset v(xdut.xarray.xslice10.ps)={0.814*vdd} v(xdut.xarray.xslice10.ns)={0.22*vdd} v(xdut.xarray.xslice10.rp)={0.814*vdd-0.48} v(xdut.xarray.xslice10.rn)={0.22*vdd+0.4} v(xdut.xarray.xslice10.fp)={vdd-0.33} v(xdut.xarray.xslice10.fn)=0.31
-.nodeset v(xdut.xarray.xslice11.ps)={0.814*vdd} v(xdut.xarray.xslice11.ns)={0.22*vdd} v(xdut.xarray.xslice11.rp)={0.814*vdd-0.48} v(xdut.xarray.xslice11.rn)={0.22*vdd+0.4} v(xdut.xarray.xslice11.fp)={vdd-0.33} v(xdut.xarray.xslice11.fn)=0.31
-.nodeset v(xdut.xarray.xslice12.ps)={0.814*vdd} v(xdut.xarray.xslice12.ns)={0.22*vdd} v(xdut.xarray.xslice12.rp)={0.814*vdd-0.48} v(xdut.xarray.xslice12.rn)={0.22*vdd+0.4} v(xdut.xarray.xslice12.fp)={vdd-0.33} v(xdut.xarray.xslice12.fn)=0.31
-.nodeset v(xdut.xarray.xslice13.ps)={0.814*vdd} v(xdut.xarray.xslice13.ns)={0.22*vdd} v(xdut.xarray.xslice13.rp)={0.814*vdd-0.48} v(xdut.xarray.xslice13.rn)={0.22*vdd+0.4} v(xdut.xarray.xslice13.fp)={vdd-0.33} v(xdut.xarray.xslice13.fn)=0.31
-.nodeset v(xdut.xarray.xslice14.ps)={0.814*vdd} v(xdut.xarray.xslice14.ns)={0.22*vdd} v(xdut.xarray.xslice14.rp)={0.814*vdd-0.48} v(xdut.xarray.xslice14.rn)={0.22*vdd+0.4} v(xdut.xarray.xslice14.fp)={vdd-0.33} v(xdut.xarray.xslice14.fn)=0.31
-.nodeset v(xdut.xarray.xslice15.ps)={0.814*vdd} v(xdut.xarray.xslice15.ns)={0.22*vdd} v(xdut.xarray.xslice15.rp)={0.814*vdd-0.48} v(xdut.xarray.xslice15.rn)={0.22*vdd+0.4} v(xdut.xarray.xslice15.fp)={vdd-0.33} v(xdut.xarray.xslice15.fn)=0.31
-.nodeset v(xdut.xarray.xp)={0.814*vdd-0.4} v(xdut.xarray.zn)={0.22*vdd+0.42}
