@@ -2,8 +2,8 @@ Design notes
 ============
 
 Each entry is a failure met while the first circuit was built, with its cause and the fix that the
-design or the benches now carry. Figures name their bench, corner and netlist. Every figure here is
-from the schematic netlists that xschem writes; nothing is extracted yet.
+design or the benches now carry, followed by the work on the revised section. Figures name their
+bench, corner and netlist. Every figure here is from schematic netlists; nothing is extracted yet.
 
 Slice node named gnd
 --------------------
@@ -209,3 +209,265 @@ The clamp level sets this leak against the settling row: an idle node clamped fa
 cascode's threshold (PMOS nodes lower, NMOS nodes higher) stops the leak but widens the swing that
 the source must recharge when the path turns on. Separate clamp levels for the two sections, each
 just outside its cascode's threshold, are the next candidate.
+
+Section revision: candidates compared
+-------------------------------------
+
+The first circuit misses every row that the section's stack sets, so candidate sections were built
+side by side and measured the same way: one slice as a flat netlist, with ideal bias stand-ins
+where a bias cell did not yet exist, into two 50 ohm loads held at 600 mV +/- 60 mV. Three short
+comparison decks, kept outside the project, gave the operating point and the 1 kHz impedance of
+every path in each state (through a zero-volt source at each path's output), a transient through
+every kind of state change with the slice's own latch and drivers (100 MHz clock, 5 ps maximum
+step), and the +1/-1 swap at output offsets of 0, 30 and 60 mV. The same decks gave the first
+circuit's slice as the baseline. Impedances are in Mohm for one section; the array figure on an
+output is (active || idle path of the other section) / 16. The first round:
+
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - Baseline
+     - A
+     - B
+     - C
+   * - Active source, ss_hot / ss_cold
+     - 1.22 / -
+     - 150 / 265
+     - 10.9 / 14.6
+     - 2.31 / 2.54
+   * - Active sink, ss_hot / ss_cold
+     - 1.18 / -
+     - 66.8 / 90.4
+     - 4.11 / 5.17
+     - 5.56 / 8.59
+   * - Idle paths of one slice on an output, ss_hot
+     - 3.9 to 6.0 (0.17 in dump)
+     - 610 to 995 (150 in dump)
+     - 7.8 and 38.5 (5.5 in dump)
+     - 450 to 488 (190 in dump)
+   * - Sink over source, ss_hot / ss_cold / tt / ff_hot
+     - 0.97 at ss_hot
+     - 0.44 / 0.34 / 0.33 / 0.006
+     - 0.38 / 0.35 / 0.26 / 0.24
+     - 2.41 / 3.39 / 1.51 / 0.86
+   * - One section's step, error 1 ns after the edge at ss_cold
+     - 16 to 33 %
+     - 27 to 114 %
+     - 11 to 20 %
+     - up to 60 %
+   * - Settling to 0.5 % of the step at ss_cold
+     - 4.2 ns
+     - 9.1 ns
+     - 3.3 ns
+     - 4.3 ns
+   * - Charge into vdump as a slice enters or leaves dump
+     - 23 fC
+     - 159 fC
+     - 25 fC
+     - 5.3 fC
+   * - Carried capacitance, ss_hot (source / sink)
+     - 0.8 / -6.4 fF
+     - 10.2 / -19.0 fF
+     - 12.9 / -9.3 fF
+     - 13.9 / -13.1 fF
+   * - sigma(I)/I at ss_cold (PMOS / NMOS)
+     - not run
+     - 0.137 / 0.158 %
+     - 0.137 / 0.135 %
+     - 0.083 / 0.135 %
+   * - Added power for 16 slices at tt
+     - 0
+     - 0.31 mW
+     - 0.81 mW
+     - 0 (0.6 mW for rail followers)
+
+The candidates and what limited each:
+
+A. Saturated switches are the section's cascodes, with their drains on the outputs, so no per-path
+   node exists, and a booster on each section's common node drives that section's on-level rail.
+   The impedances are far above the budget, but every turn-on draws 20 to 60 fC of switch gate
+   charge from the booster's output, and the two-stage boosters, stable only with large Miller
+   capacitors (42 to 55 degrees), recover in 5 to 18 ns. Every dynamic figure misses by far. At
+   ff_hot the NMOS booster leaves its range and the sink falls to 0.51 Mohm.
+B. The first circuit's order (source, triode switch, one cascode per destination) with one gate
+   line a section, driven by a booster from the never-idle common node, and a small bleed in every
+   path node in every state in place of the clamps. The gate line never switches. The boosters reach
+   only 15 to 22 dB, each limited by one NMOS output resistance, so the sink stays near 4 Mohm. The
+   idle paths are the bleed's output resistance times the cascode's gain, 5.5 to 38 Mohm. The step
+   is slowed by 20 mV kicks of the gate lines, recovered by a 22 to 50 MHz loop.
+C. No amplifier: wide sources deeper in weak inversion, a never-idle common cascode on the NMOS
+   side, and saturated switches on shared on-level rails. The PMOS side reaches only 2.3 Mohm at
+   1.08 V with the switch small enough to settle, each 0.1 V of vdda raises its impedance 1.5 to
+   1.8 times while the sink does not see vdda, and the shared rails' kick leaves about 6 uA on the
+   array one period later.
+
+A second round took B and A further, on the same decks.
+
+* B with cascoded booster gain stages, long-channel bleeds and 0.6 pF on each gate line met the
+  static rows with margin (array z_source and z_sink 686 to 4458 kohm) but not the ratio (array
+  0.23 to 0.84) or the source loop's phase margin (44 to 47 degrees). Each outgoing path's current
+  tails off through its bleed-held node (0.6 to 1.7 ns), which leaves 3 to 4 uA on the array one
+  period later. Its step stayed at 14 % after 1 ns at ss_cold.
+* A with 24u/0.13u switches (28 fC a turn-on), a single folded-cascode booster per section whose
+  only high-impedance node is the on-level rail, and 3 pF and 1.5 pF of MIM capacitor on rp and rn
+  as the dominant poles, met every static budget (active 47 to 122 Mohm, idle paths 146 to 500
+  Mohm, phase margin 88 to 91 degrees at the four corners, start-up from a 200 ns supply ramp at
+  the four corners) and settled to 0.5 % in 2.26 ns at ss_cold. It was chosen.
+
+The chosen route, A, has no node between a switch and its destination, so nothing has to be
+recharged at a turn-on and an idle path is an off switch (near 1 Gohm). Its risk is the charge
+that each turn-on draws from the booster's rail.
+
+Reading of the chosen section
+-----------------------------
+
+The chosen section's plan was read by a reviewer with no part in it (third reading in
+``doc/design_review.rst``). The most serious finding was confirmed by simulation: each turn-on puts
+its gate charge into the section's rail, and each turn-off recharges the gate from the supply, so
+the rail carries a mean current of the charge times the switching rate. The booster can carry it
+only with a standing error on the common node, so a section's current depended on how often it
+toggled. On the comparison decks a slice toggling +1/-1 every period read 0.97 uA (ss_cold) and
+1.07 uA (ss_hot) below the same slice held at +1, a data-dependent error that static INL and trim
+never see.
+
+**Fix:** constant activity. A hold latch in each slice, transparent while clk is high, records
+whether the next state equals the one latched, and in a period where it does, a dummy gate in each
+section (a switch-sized device with drain and source on the common node) is pulled to the rail for
+about 1 ns after the falling edge. Every period then draws one turn-on's charge from each rail.
+With dummies of the switches' size the difference fell to 0.02 uA at ss_cold, and with the third
+round's section to -0.08, +0.33, +0.10 and +0.45 uA at ss_cold, tt, ss_hot and ff_hot. What is
+left is on the source side alone (the sink side is within 0.02 uA at every corner): at the end of a
+period ps is still recovering through the booster's slow loop, and a pulse of 1 ns in place of half
+a clock did not move it.
+
+A third round refined the section and its drivers in two parts. The sink booster's input and load
+were scaled so the array's sink/source ratio sits near 1 (0.82 to 1.16 over corners and supply
+with ideal references), and rn's capacitor went to 4.5 pF. Every switch gate was put at the same
+logic depth from clk (the decode moved ahead of six retiming latches), which took the step at
+ss_cold from 5.4 % to 0.5 % after 1 ns. A fourth pass moved the source drivers' on side into the
+vdda domain, because with vdda at 1.32 V and vddd at 1.08 V the incoming PMOS switch took 1.4 ns
+to reach rp and the step was 50 % off at 1 ns, and added a switched capacitor on each output that
+is connected in every state except the one in which that output's own source switch conducts, which
+brought the capacitance of the three states to within 0.05 % at tt (it had differed by 34 %).
+
+Revised section on the array
+----------------------------
+
+The revised section was drawn as the slice, with a new booster bias slice at each end of the array
+in place of the cascode bias slices (commit 98d11b4, reverted by the next commit; the cells are in
+that commit). The booster bias slice makes the common-node references as fractions of vdda from a
+resistor string (ps 0.158 vdda below vdda, ns at 0.232 vdda), because a drop set by a poly resistor
+and the master current moves by 18 % over the resistor corners and the trim, against a window of
+about 5 mV for the PMOS stack at ss_hot and 1.08 V. Two faults were found and fixed on the way:
+
+* The booster inputs have their sources on the shared follower node, so that node carries sixteen
+  boosters' current as well as the follower's. The first bias cell sank only the follower's 32 uA,
+  every booster starved and its loop railed. The sink is now 114 uA a cell, 48 uA of it follower.
+* The follower's drain first shared the resistor that sets the fold level, which then dropped
+  0.52 V and pushed the booster inputs out of saturation. The followers now drain to the rails and
+  each fold level has its own resistor at the replica's 2 uA.
+
+The array's 32 booster loops do not find their operating point from zero (gmin stepping, source
+stepping and the transient operating point all failed at tt), so the macro fixture sets every
+common node, rail and fold node near its level with ``.nodeset``.
+
+Figures of the revised section on the array (schematic netlists, commit 98d11b4, one bench at a
+time):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Bench and corner
+     - Figure
+     - Row
+   * - trim at tt, ss_cold, ss_hot, ff_hot
+     - trim code 6, 11, 8, 3
+     - full_scale met at each, trim_range inside 2 to 13
+   * - trim at ss_hot
+     - margins 50, 60, 62, 125 mV
+     - PMOS source, PMOS switch, NMOS sink, NMOS switch
+   * - zout at tt, ss_cold, ss_hot, ff_hot
+     - z_sink 5387, 4926, 4174, 4886 kohm; z_source 7685, 4462, 3825, 10336 kohm
+     - z_sink and z_source met by 19 to 50 times; z_ratio 1.43, 1.10, 1.09, 2.12 (met at the
+       slow corners only)
+   * - inl at tt, no mismatch
+     - 0.006 LSB
+     - the first circuit gave 0.17 LSB
+   * - cout at tt
+     - 3.4 %
+     - met (the first circuit gave 9.6 %)
+   * - power at tt
+     - 2.86 mW
+     - met
+   * - idle at tt
+     - 85 uA
+     - met
+   * - settling at tt
+     - 5.36 ns
+     - missed (first circuit 3.43 ns)
+   * - vdump at tt
+     - 15.6 mV
+     - missed (first circuit 17.5 mV)
+   * - swap at tt
+     - 18.1 fF (source)
+     - missed
+   * - function at tt
+     - 10.2 LSB
+     - missed; the first circuit meets it with 1.23 LSB
+
+The function figure is not static. The first -16 level of the run is -2366.5 uA and the two later
+ones -2349.0 uA, and the error bows smoothly along the code ramp, while the DC sweep gives 0.006
+LSB. The operating point has no switching activity, and once the clock runs the booster rails move
+to their clocked level over about 100 ns, longer than the bench's four lead periods. The zout bench
+over vdda at tt shows why z_ratio misses: from 1.08 to 1.32 V the source impedance rises from 4.1 to
+10.9 Mohm (85 C) while the sink moves from 4.4 to 4.8 Mohm, because the PMOS stack's extra headroom
+lands on devices whose output resistance grows with Vds. No scaling of one booster centres a spread
+of about 2 within 1.3.
+
+The revised section also costs run time: INL 190 s a sample against 71 s (33 code steps at about
+4.5 s each, each falling back to gmin stepping), function 21 minutes against 7.5, zout about 70 s.
+With the row counts of the lock that is about 60 minutes of CI on 8 cores. Raising itl2 to 200 or
+500 made the code sweep slower (116 s and 219 s for eight codes against 45 s). The array is
+therefore back on the first circuit's section until function_tt and the run time are closed.
+
+Attempts recorded on the revised section
+----------------------------------------
+
+z_ratio (locked 1.3, project row 1.15 over supply):
+
+1. A with boosters of unlike gain: 0.55 to 0.79 for one section.
+2. The sink booster's input and load scaled: array 0.82 to 1.16 over corners and supply with ideal
+   references, 1.22 at ff_hot and 1.32 V.
+3. The real bias with references as fractions of vdda and a wider fold source: 1.09 to 1.10 at the
+   slow corners, 1.43 at tt and 2.12 at ff_hot, the source impedance following vdda.
+
+settling (2 ns):
+
+1. A's drivers: 2.26 ns to 0.5 % of one section's step at ss_cold, 5.4 % after 1 ns.
+2. Every switch gate at the same logic depth: 0.5 % after 1 ns at ss_cold, but a tail to 5.1 ns at
+   tt from the rails' recovery.
+3. Source drivers in the vdda domain and state-balancing capacitors: 0.2 % after 1 ns and 1.73 ns
+   at ss_cold, a tail to 7.6 ns at tt from the new capacitor switches sharing on_p and off_p with
+   the hold logic; 5.36 ns on the array at tt.
+
+vdump_excursion (10 mV):
+
+1. A: 8 to 9 fC a slice into vdump.
+2. Dump paths retimed: leaving dump 0.6 to 0.8 fC, entering 6.6 to 6.9 fC at ss_cold and tt.
+3. Stronger P and N dump drivers and weaker release pull-ups: no useful change (8.7 to 9.5 fC); on
+   the array at tt 15.6 mV. On entering dump the P dump path takes over about 148 ps after the N
+   one. The review adds the charge through each dump switch's Cgd times its gate swing (4.4 fC net
+   at ss_cold on a single-device check), which timing cannot cancel; its fix, matched dummy
+   devices on vdump driven in antiphase, was not built.
+
+swap_cx (7.5 fF):
+
+1. A: 17.5 fF on the source side, from 0.57 pF on ps over the switch's gain before the booster
+   responds.
+2. Wider booster inputs: 18.9 fF, their gates add to ps.
+3. A never-idle NMOS cascode and a narrower source were worked out and do not fit the headroom
+   (0.62 to 0.65 V and 0.448 V needed against 0.54 V and 0.42 V); on the array at tt 18.1 fF.

@@ -3,7 +3,8 @@ Design review
 
 The plan was read against the specification by reviewers who had no part in it. Each finding below
 is a case that they worked through by hand, with the fix that the design carries and the test or
-run that covers it. The second part holds the cases of a later reading of the plan.
+run that covers it. The second part holds the cases of a later reading of the plan, the third the
+review of the section revision, and the last a reading of the revised section itself.
 
 First reading
 -------------
@@ -139,3 +140,148 @@ Second reading
        and in the reasons of ``hold_slack_slow`` and ``hold_slack_fast``. The function and
        settling benches run the decoder as RTL, whose outputs change 0.4 ns after the edge, and
        do not show it.
+
+Review of the section revision
+-------------------------------
+
+The plan gained a revision of the section after the first circuit missed every row that its stack
+sets, and a reader with no part in it worked the revision through. Each case below carries the run
+that covers it. The revised section is built (commit 98d11b4) but not yet in the array, so the
+rows that judge the array still run on the first circuit's section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR12
+     - 3.2 Mohm a section with 30 Mohm of idle paths gives 181 kohm on the array.
+     - serious
+     - At least 4 Mohm active and 60 Mohm idle a section.
+     - Comparison decks, one slice, every path in every state: the revised section gives 47 to
+       137 Mohm active and 146 to 500 Mohm idle at the four corners; on the array (zout, commit
+       98d11b4) z_sink 4.2 to 5.4 Mohm and z_source 3.8 to 10.3 Mohm. The section bench that prints
+       these in CI comes with the revised section.
+   * - DR13
+     - One mismatch draw is judged at every corner, and gm/Id is highest at ss_cold.
+     - serious
+     - Source areas sized at ss_cold.
+     - sigma(I)/I of the revised section at ss_cold from the kit's mismatch figures and its gm/Id:
+       0.119 % (PMOS, 1920 um2) and 0.134 % (NMOS, 2400 um2). INL with 20 samples at every corner
+       was run on the first circuit only; on the revised array the nominal INL at tt is 0.006 LSB.
+   * - DR14
+     - A booster on a path that goes idle rails and must slew back at every turn-on.
+     - serious
+     - Boosters only on nodes that always carry the section's current.
+     - The revised section's boosters sense ps and ns, which carry the section's current in every
+       state. Phase margin 87.7 to 91.2 degrees at the four corners by series injection at each
+       booster's input in states +1, -1 and dump (comparison decks); start-up from a 200 ns supply
+       ramp at the four corners. The stability bench comes with the revised section.
+   * - DR15
+     - Switch gates that turn on from a rail kick it by their gate charge.
+     - serious
+     - Budget each such rail's kick by charge, capacitance and recovery.
+     - rp takes about 21 fC a turn-on on 3 pF (7 mV), rn gives about 13 fC on 4.5 pF (3 mV),
+       recovering with time constants near 31 and 64 ns. The mean of that charge made a section's
+       current follow its activity; the constant-activity dummies hold it (design notes). The
+       recovery is what leaves function_tt at 10.2 LSB on the revised array: open.
+   * - DR16
+     - A bleed holds an idle node near its level only with several uA, and the dump paths' charges
+       must cancel within 7 %.
+     - serious
+     - Budget each state-changing node's time constant and the dump charge.
+     - The revised section has no node between a switch and its destination. Charge into vdump:
+       6.6 to 9.5 fC a slice entering dump against 2 fC; vdump_excursion 15.6 mV at tt on the
+       revised array. Open.
+   * - DR17
+     - 80 mV on every saturated device does not fit.
+     - minor
+     - 50 mV, and as much as the impedance needs.
+     - The trim and zout benches print every stack and booster device's margin. Revised array at
+       ss_hot: 50, 60, 62 and 125 mV on the PMOS source, PMOS switch, NMOS sink and NMOS switch.
+   * - DR18
+     - Two unlike boosters make z_ratio a ratio of two gains.
+     - minor
+     - Shown over every corner and supply.
+     - zout and z_ratio_supply: on the revised array 1.09 to 1.10 at the slow corners, 1.43 at tt
+       and 2.12 at ff_hot, the source impedance following vdda. Open, with three attempts in the
+       design notes.
+   * - DR19
+     - The drivers' weak sides at vddd 1.08 V set much of the transition.
+     - serious
+     - Drivers sized at ss_cold with vddd at 1.08 V; settling at the supply crossings.
+     - One section at ss_cold: 0.2 % after 1 ns. At tt with vdda 1.32 V and vddd 1.08 V the step
+       was 50 % off after 1 ns until the source drivers' on side moved to the vdda domain (2.5 %
+       after). Settling on the revised array at tt is 5.36 ns: open.
+
+Third reading
+-------------
+
+The revised section's plan, with the first-cut figures of the chosen candidate, was read against
+the specification by a reviewer with no part in it, who checked single devices of the kit in
+ngspice. Findings and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The level budget was compared per slice against an array figure, and a recovery of 40 ns
+       against a 10 ns period lets a toggling code build up 4.5 times one event's residual.
+     - serious
+     - Judge the level error on the array over repeated full-scale steps.
+     - The function bench on the revised array (10.2 LSB at tt) shows it. Open.
+   * - R2
+     - Each turn-on's gate charge never returns to the rail, so a slice's mean current depends on
+       how often it toggles, by about 1.3 uA.
+     - serious
+     - Constant-activity dummy gates.
+     - Built and measured: 0.97 uA to 0.02 uA at ss_cold; -0.08 to +0.45 uA over the corners
+       with the refined section (design notes).
+   * - R3
+     - The boosters' output devices have 14 to 41 mV beside rp and rn at 1.08 V.
+     - serious
+     - Every booster device in the margin print.
+     - The trim and zout benches of the revised array print the margins of both boosters' input,
+       fold, fold cascode and load devices at every corner.
+   * - R4
+     - A never-idle NMOS cascode needs 0.62 V with margins against 0.54 V.
+     - serious
+     - Drop it.
+     - Dropped.
+   * - R5
+     - A sink/source spread of 1.44 cannot be centred within 1.15.
+     - serious
+     - Reduce the spread before centring.
+     - Scaling centred the spread at the four corners (0.82 to 1.16, ideal references), but on the
+       array with real references the source follows vdda (spread about 2). Open.
+   * - R6
+     - Retiming cannot cancel the charge through the dump switches' Cgd (4.4 fC net at ss_cold).
+     - serious
+     - Matched dummy devices on vdump driven in antiphase.
+     - Not built. Open with vdump_excursion.
+   * - R7
+     - The PMOS stack has no headroom for a smaller common node.
+     - serious
+     - Reach the carried-capacitance target through the switch's gain, or derive the budget again.
+     - Not built. Open with swap_cx.
+   * - R8
+     - The on PMOS switch's drain-to-well capacitance makes the states' output capacitance differ.
+     - minor
+     - Measure each state before sizing the dump capacitor.
+     - Each state measured at 45 MHz; a switched capacitor per output brought the three states to
+       within 0.05 % at tt (12.6 % at ss_cold); cout_variation 3.4 % on the revised array at tt.
+   * - R9
+     - The PMOS switch has 43 mV at ff, 85 C, 1.08 V.
+     - minor
+     - Fix with R7 or record it.
+     - Recorded; the crossing runs wait for the revised section.

@@ -71,6 +71,10 @@ Run the tests of the measurement code, the bench runner, the trim search and the
 
     make test
 
+`make crossings` runs each block's shortest bench at the crossings of the supply, temperature and
+passive ranges that the locked corners leave out (outside CI), and `make plots RUN=...` draws the
+datasheet plots, installing matplotlib first when it is missing.
+
 `make signoff` runs every row at every corner, as CI does. Only a last line of `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
