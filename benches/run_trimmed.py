@@ -113,6 +113,13 @@ def stimulus(codes, vddd):
     return "\n".join(lines), samples
 
 
+def step_limit(seconds):
+    """The .param line that caps the transient's time step."""
+    if not 0 < seconds <= PERIOD / 10:
+        raise BenchError(f"a time step of {seconds:g} s is outside (0, {PERIOD / 10:g}] s")
+    return f".param tmax={seconds:.4g}"
+
+
 def level_of(code):
     """The level that a 6-bit two's-complement code should give, clamped to +/-16."""
     value = code - 64 if code >= 32 else code
@@ -152,6 +159,7 @@ def main():
     parser.add_argument("--levels", action="store_true", help="judge the settled level of each period")
     parser.add_argument("--post", default="", help="a command run in the run folder afterwards")
     parser.add_argument("--minutes", type=float, default=24, help="time limit of the transient deck")
+    parser.add_argument("--max-step", type=float, default=0.2e-9, help="largest time step of the transient, s")
     args = parser.parse_args()
 
     try:
@@ -168,7 +176,7 @@ def main():
 
         # run the transient at that code
         codes = [int(word) for word in args.codes.split(",") if word.strip()]
-        parts = [f".param trim_setting={trim_code}"]
+        parts = [f".param trim_setting={trim_code}", step_limit(args.max_step)]
         samples = []
         if codes:
             text, samples = stimulus(codes, vddd)

@@ -12,10 +12,11 @@ Xdecoder vddd 0 clk rst_n code0 code1 code2 code3 code4 code5
 Cload_ovr ovr 0 20f
 
 .options klu method=gear reltol=1e-4 rshunt=1e9
-* The 0.2 ns print step also caps the time step. Against a 20 ps step it moved
-* the sampled levels by under 0.01 LSB, and the transient took 7.5 minutes
-* against 13 (function bench at tt, schematic netlists).
-.tran 0.2n {tstop}
+* The runner sets the largest time step, tmax. At 0.2 ns it moved the sampled
+* levels by under 0.01 LSB against a 20 ps step, and the transient took 7.5
+* minutes against 13 (function bench at tt, schematic netlists). The settling
+* time moved by 21 to 28 ps, so the settling bench runs at 20 ps.
+.tran 0.2n {tstop} 0 {tmax}
 .control
 save i(vsense_p) i(vsense_n) v(xdut.xarray.clk_s) v(xdut.vdump)
 run

@@ -124,6 +124,13 @@ cascode's gate capacitance, when the path turns on. Three attempts are recorded,
 Settling and output impedance pull the cascode sizes in opposite directions, so both wait for the
 cascode change that the impedance rows need.
 
+The settling figure was taken with the transient's 0.2 ns print step, which also capped the time
+step. Run once with steps of at most 20 ps (settling bench, schematic netlists, commit b1f3a78), it
+moved from 3.430 to 3.458 ns at tt and from 5.029 to 5.049 ns at ss_cold, by 21 to 28 ps. The
+settling bench now runs at 20 ps, through -16, +16, -16, +16: the three steps gave the same worst
+figure as the seven of the longer run at tt and ss_cold, and the four corners took 18 run-minutes
+against 15 before. At ff_hot the figure moved from 1.993 to 2.020 ns.
+
 Untrimmed full scale over the corners
 -------------------------------------
 
@@ -187,7 +194,9 @@ chose for the unchanged design.
 3. Both: 10.2 mV at tt and 14.6 mV at ss_hot.
 
 None was adopted: the best still misses at both corners for another 6400 um2 of capacitor and
-about 0.3 mW. The kick's charge is the cause, so the next candidate is to hold each idle path's
+about 0.3 mW. The bench now runs one pass of 0, +15, 0, -15, as the row reads, where it ran two:
+the worst figure stayed 26.66 mV at ss_hot and went from 17.49 to 17.22 mV at tt (vdump bench,
+schematic netlists, commit b1f3a78 with the bench changed). The kick's charge is the cause, so the next candidate is to hold each idle path's
 node nearer its active level, which also bears on the settling row.
 
 Carried capacitance at ss_hot
@@ -434,6 +443,53 @@ With the row counts of the lock that is about 60 minutes of CI on 8 cores. Raisi
 500 made the code sweep slower (116 s and 219 s for eight codes against 45 s). The array is
 therefore back on the first circuit's section until function_tt and the run time are closed.
 
+Run time of the revised section's DC sweeps
+-------------------------------------------
+
+The code sweep of the INL bench was taken apart on the sample deck that the INL bench wrote for the
+revised section at tt (commit 98d11b4, schematic netlists, first mismatch sample, trim code 6), run
+by hand outside the project with ngspice's ``rusage``. Iterations are Newton iterations.
+
+* Device evaluation is the cost. On codes -16 to -14, 18.9 s of analysis held 17.9 s of matrix
+  load (the PSP models) and 0.75 s of factoring and solving. Each of the 16 slices has 154
+  transistors, about 120 of them latches, decode and drivers, so one iteration costs about 21 ms
+  against about 8 ms on the first circuit. Loading and expanding the netlist takes another 11 s.
+* Each code step costs about 370 iterations on the whole array, and about as many with slice 0
+  alone in the array (825 for three steps), so the cost is the flip of one slice, not the array's
+  size.
+* With both boosters of that slice replaced by ideal sources on rp and rn, a flip costs about 100
+  iterations. With only one booster replaced it costs about 200. Loading rp and rn with 200 kohm to
+  cut the boosters' gain did not help (600 to 670 for three steps), nor did reltol 1e-4, itl2 of 5,
+  10 or 1000, gmin of 1e-9 or 1e-10, gminsteps of 0, 1 or 3, abstol 1e-10 with vntol 1e-5, or
+  1 Mohm from every switched capacitor node to 0.6 V (25 % fewer).
+* vdump held by an ideal source took 20 % off the sweep (3750 against 4601 iterations for codes -16
+  to -6). On the first circuit the same change took the count down sixfold, so a stiffer vdump is
+  not the remedy here.
+* An operating point given a nodeset on every node of the new state converged in 4 iterations and
+  matched the swept level within 1e-11 A. ngspice reads nodesets only when it reads the netlist
+  (``alterparam`` and ``reset`` did not apply new values), and a new netlist costs the 11 s above,
+  so this is no faster per code. Clamps of 1 S toward the same values, switched on at the point of
+  the flip inside the sweep, did not cut the count, nor did asserting the new state's control a
+  half step before the old one is released.
+
+The architecture's run-time budget gives an INL sample 20 s, under 1,000 iterations at 21 ms. On
+this section the operating point alone took 588 iterations, and the trim table's 152 points cost
+about 11 each on the first circuit, so the section does not fit that budget with any code sweep.
+Diodes from rp and rn to fixed levels 0.15 to 0.3 V either side of their operating points, so the
+rails cannot leave their range during the iterations, did not cut the count (821 against 825 for
+three steps). Fewer transistors a slice (dynamic retiming latches in place of static ones) would cut
+the cost of every iteration but not the count. It was not built.
+
+The same count on the first circuit's section (INL bench's deck at tt without mismatch, trim code
+6) is about 270 iterations a code at 8.8 ms: the trim table took 12.8 s and the 33 codes 80 s of a
+93 s run. Each step that Newton does not close within itl2 restarts from a fresh operating point,
+so a code costs about as much as an operating point. A regulated vdump was tried on that deck. An
+NMOS-input error amplifier comparing vdump with vdda/2 drove the node between the two bias diodes
+of the dump cell, whose branches were fed by current sources (ideal sources for the tail, the
+reference and the two branches in this trial). vdump then moved by 46 uV over codes -16 to -6, but
+the sweep took 4,943 iterations against 2,296 as drawn. Like the boosters, a high-gain loop raises
+the count, so the regulated vdump was not carried into the design for run time.
+
 Attempts recorded on the revised section
 ----------------------------------------
 
@@ -471,3 +527,106 @@ swap_cx (7.5 fF):
 2. Wider booster inputs: 18.9 fF, their gates add to ps.
 3. A never-idle NMOS cascode and a narrower source were worked out and do not fit the headroom
    (0.62 to 0.65 V and 0.448 V needed against 0.54 V and 0.42 V); on the array at tt 18.1 fF.
+
+Crossing runs
+-------------
+
+``make crossings`` ran trim, zout, idle, swap and settling once at the seven crossings of
+``benches/crossings.toml`` on the first circuit's section (commit b1f3a78 with the figures below,
+schematic netlists, 12 minutes on 8 cores). The corners are ff at 85 C and ss at -20 C with vdda
+and vddd both at 1.08 V and the passives at bcs (ff_hot_low, ss_cold_bcs), ff at -20 C with both
+supplies at 1.32 V (ff_cold_high), ff at 85 C and 1.32 V with the passives at wcs (ff_hot_wcs),
+tt with vdda and vddd at opposite ends of their range (tt_vdda_low, tt_vddd_low), and ss at -20 C
+with vdda at 1.32 V and vddd at 1.08 V (ss_cold_vddd_low).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 10 10 12 12 10 10 10
+
+   * - Crossing
+     - Trim code
+     - Full scale (mA)
+     - Settling (ns)
+     - z_sink (kohm)
+     - z_source (kohm)
+     - z_ratio
+     - Idle dump (uA)
+     - swap_cx (fF)
+   * - ff_hot_low
+     - 5
+     - 2.398
+     - 3.01
+     - 43.9
+     - 89.7
+     - 2.04
+     - 79.2
+     - 64.9
+   * - ff_cold_high
+     - 5
+     - 2.389
+     - 1.85
+     - 64.4
+     - 260.8
+     - 4.05
+     - 78.2
+     - 6.5
+   * - tt_vdda_low
+     - 7
+     - 2.390
+     - 2.06
+     - 63.2
+     - 97.1
+     - 1.54
+     - 77.2
+     - 124.0
+   * - tt_vddd_low
+     - 6
+     - 2.402
+     - 5.03
+     - 72.4
+     - 270.4
+     - 3.74
+     - 78.3
+     - 6.6
+   * - ss_cold_vddd_low
+     - 8
+     - 2.394
+     - 5.29
+     - 87.9
+     - 219.4
+     - 2.50
+     - 76.2
+     - 5.1
+   * - ff_hot_wcs
+     - 4
+     - 2.406
+     - 1.99
+     - 64.2
+     - 317.1
+     - 4.94
+     - 79.9
+     - 7.3
+   * - ss_cold_bcs
+     - 11
+     - 2.390
+     - 5.07
+     - 87.2
+     - 84.8
+     - 1.03
+     - 73.8
+     - 7.1
+
+Every crossing trims into full_scale with codes 4 to 11, inside trim_range, and keeps idle_dump.
+The rows that the locked corners already miss are missed here too, and three figures are worse
+than at any locked corner:
+
+* z_sink falls to 43.9 kohm at ff_hot_low, where the NMOS stack has the least headroom.
+* swap_cx reaches 124 fF at tt_vdda_low and 64.9 fF at ff_hot_low. With vdda at 1.08 V the idle
+  cascodes clamped at vdump (0.53 to 0.55 V here) conduct, as at ss_hot, and the idle slice of the
+  idle bench puts 3.1 uA into an output at ff_hot_low and 0.96 uA at tt_vdda_low.
+* Settling follows vddd, not vdda: 5.03 ns at tt_vddd_low and 5.29 ns at ss_cold_vddd_low against
+  2.06 ns at tt_vdda_low, the drivers' share that DR19 names.
+
+None of these is mended on the first circuit's section. They stand as cases for the revised
+section, which removes the clamped idle cascodes and sizes the drivers at ss_cold with vddd at
+1.08 V, and are listed under ``crossings`` in ``signoff/pending``.

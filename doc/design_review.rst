@@ -76,9 +76,9 @@ First reading
        out of its window.
      - minor
      - vdump is held by a push-pull follower and 9.6 pF.
-     - Project row ``vdump_excursion``: the decoder-driven transient through 0, +15, 0, -15 twice
+     - Project row ``vdump_excursion``: the decoder-driven transient through 0, +15, 0, -15
        prints the largest move of vdump (limit 10 mV) and its settled levels, at every corner.
-       Missed, 17.5 mV at tt to 26.7 mV at ss_hot; three attempts are in the design notes.
+       Missed, 17.2 mV at tt to 26.7 mV at ss_hot; three attempts are in the design notes.
    * - DR9
      - Code -32 negated in 6 bits selects nothing.
      - minor
@@ -91,7 +91,9 @@ First reading
      - A two-flop synchroniser on rst_n, and the slice selects dump whenever neither pos nor neg is
        set.
      - Project row ``idle_dump``: a slice with pos, neg and dmp all low carries at least 60 uA in
-       each section into vdump at every corner. Recovery and removal slack wait for the flow.
+       each section into vdump at every corner. The planted fault ``dump_cascode_label`` (the
+       NMOS dump cascode's gate labelled vbpc) fails it at tt, ss_cold and ss_hot with 53, 2.4 and
+       8.8 uA (idle bench, schematic netlists). Recovery and removal slack wait for the flow.
    * - DR11
      - The run caps added up to more than 30 minutes on 8 cores.
      - minor
@@ -105,7 +107,7 @@ First reading
        one more simulation beside it took 38 minutes. The CI run of the previous
        submission took 101 minutes, and three of its transients hit the runner's 20-minute limit;
        the DC sweeps now ramp the trim bits, the dummy strips no longer float, and the transients
-       take steps of up to 0.2 ns
+       take steps of up to 0.2 ns, except the settling bench's of up to 20 ps
        (``doc/design_notes.rst``). The remaining excess stands in ``signoff/pending`` as
        ``ci_time``.
 

@@ -60,6 +60,20 @@ def test_sample_levels_fails_on_a_garbled_file(tmp_path):
         run_trimmed.sample_levels(wave, [1], [0.0], tmp_path)
 
 
+def test_step_limit_sets_the_deck_parameter():
+    print("checking the time step parameter")
+    assert run_trimmed.step_limit(20e-12) == ".param tmax=2e-11"
+    assert run_trimmed.step_limit(0.2e-9) == ".param tmax=2e-10"
+    assert "tmax" in run_trimmed.deck_body(ROOT / "benches/transient.sp")
+
+
+@pytest.mark.parametrize("seconds", [0.0, -20e-12, 2e-9, float("nan")])
+def test_step_limit_refuses_a_wrong_step(seconds):
+    print(f"a time step of {seconds} s must fail")
+    with pytest.raises(run_trimmed.BenchError):
+        run_trimmed.step_limit(seconds)
+
+
 def test_missing_trim_code_fails():
     print("a trim log without its code must fail")
     with pytest.raises(run_trimmed.BenchError):
