@@ -1,0 +1,67 @@
+# Array layout
+
+PDK_ROOT ?= /opt/pdk
+MAGIC ?= magic
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+LAYOUT_BUILD ?= build/layout
+LAYOUT_GDS := $(LAYOUT_BUILD)/nictri_array.gds
+LAYOUT_LOG := $(LAYOUT_BUILD)/nictri_array.log
+LAYOUT_STRAPS := $(LAYOUT_BUILD)/straps.txt
+LAYOUT_MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+LAYOUT_DRC_DIR := $(LAYOUT_BUILD)/drc
+LAYOUT_PNG := doc/plots/nictri_array.png
+
+.PHONY: array-layout array-drc array-png
+
+# Draw the array and report the rail drop
+# Magic exits 0 when it never reaches the script, so the outputs are checked as well.
+define LAYOUT_RUN
+	@mkdir -p $(LAYOUT_BUILD)
+	@rm -f $(LAYOUT_GDS) $(LAYOUT_BUILD)/nictri_array.mag
+	@echo "magic: layout/nictri_array.tcl"
+	@rm -f $(LAYOUT_STRAPS)
+	@NICTRI_LAYOUT_DIR=$(LAYOUT_BUILD) $(MAGIC) -dnull -noconsole -rcfile $(LAYOUT_MAGICRC) layout/nictri_array.tcl < /dev/null > $(LAYOUT_LOG) 2>&1; \
+		status=$$?; grep -E '^layout: ' $(LAYOUT_LOG); \
+		if [ $$status -ne 0 ]; then tail -n 20 $(LAYOUT_LOG); echo "magic failed on layout/nictri_array.tcl (exit $$status)"; exit 1; fi
+	@test -s $(LAYOUT_GDS) || { tail -n 20 $(LAYOUT_LOG); echo "magic wrote no $(LAYOUT_GDS)"; exit 1; }
+	@test -s $(LAYOUT_BUILD)/nictri_array.mag || { echo "magic wrote no $(LAYOUT_BUILD)/nictri_array.mag"; exit 1; }
+	@test -s $(LAYOUT_STRAPS) || { echo "magic wrote no $(LAYOUT_STRAPS)"; exit 1; }
+	@$(PYTHON) scripts/rail_drop.py $(LAYOUT_STRAPS)
+endef
+
+array-layout:
+	$(LAYOUT_RUN)
+
+$(LAYOUT_GDS): layout/nictri_array.tcl
+	$(LAYOUT_RUN)
+
+# Run the kit's KLayout deck on one thread
+# The deck takes its thread count from --density_thr in every table, not only density.
+# Density is a global, chip-wide rule met by fill at the top level, so it is reported but not gated.
+array-drc: $(LAYOUT_GDS)
+	@rm -rf $(LAYOUT_DRC_DIR)
+	@echo "klayout drc: $(LAYOUT_GDS)"
+	@$(KLAYOUT_PYTHON) $(LAYOUT_DRC) --path=$(LAYOUT_GDS) --topcell=nictri_array --run_dir=$(LAYOUT_DRC_DIR) \
+		--mp=1 --density_thr=1 --no_density > $(LAYOUT_BUILD)/drc.log 2>&1; status=$$?; \
+		report=$$(ls $(LAYOUT_DRC_DIR)/*.lyrdb 2>/dev/null | head -n 1); \
+		if [ -z "$$report" ]; then tail -n 20 $(LAYOUT_BUILD)/drc.log; echo "no DRC report in $(LAYOUT_DRC_DIR)"; exit 1; fi; \
+		errors=$$(grep -o '<item>' $$report | wc -l); \
+		grep -E 'Violated rules|Total DRC Run time' $(LAYOUT_BUILD)/drc.log; \
+		echo "drc errors = $$errors ($$report)"; \
+		if [ $$status -ne 0 ] || [ $$errors -ne 0 ]; then echo "array DRC failed (exit $$status)"; exit 1; fi
+	@$(KLAYOUT_PYTHON) $(LAYOUT_DRC) --path=$(LAYOUT_GDS) --topcell=nictri_array --run_dir=$(LAYOUT_DRC_DIR)/density \
+		--mp=1 --density_thr=1 --density_only > $(LAYOUT_BUILD)/drc_density.log 2>&1 || true
+	@echo "global density, chip-level fill not added:"
+	@grep -E 'Density % =' $(LAYOUT_BUILD)/drc_density.log | sed 's/.*: \([A-Za-z0-9]* *Density\)/  \1/' \
+		|| { echo "no density report in $(LAYOUT_BUILD)/drc_density.log"; exit 1; }
+
+# Draw the layout picture
+array-png: $(LAYOUT_GDS) layout/plot_layout.py
+	@mkdir -p $(dir $(LAYOUT_PNG))
+	@rm -f $(LAYOUT_PNG)
+	$(KLAYOUT_PYTHON) layout/plot_layout.py $(LAYOUT_GDS) $(LAYOUT_PNG)
+	@test -s $(LAYOUT_PNG) || { echo "no $(LAYOUT_PNG)"; exit 1; }
+	@size=$$(stat -c %s $(LAYOUT_PNG)); echo "$(LAYOUT_PNG): $$size bytes"; \
+		if [ $$size -ge 204800 ]; then echo "$(LAYOUT_PNG) is over 200 kB"; exit 1; fi
