@@ -133,9 +133,10 @@ corner and sample, and every trimmed bench prints the chosen ``trim_code`` and `
 Characteristics
 ---------------
 
-The table comes from the sign-off run of ``.ci/run`` on a clean clone of commit 47dd70f, started
-at 03:57 UTC on 22 December 2026 on 8 cores, which ended in ``SIGNOFF OPEN``, on the schematic
-netlists; no layout is drawn yet. Rows that are missed or not built are listed with their reasons
+The table comes from the sign-off run of ``.ci/run`` on a clean clone of commit 65d36f7, started
+at 16:24 UTC on 22 December 2026 on 8 cores, which ended in ``SIGNOFF OPEN``. Every simulated
+figure is from the schematic netlists; rail_drop is computed from the straps of the drawn
+current-source grids, the only part of the layout drawn so far. Rows that are missed or not built are listed with their reasons
 in ``signoff/pending``.
 
 .. list-table::
@@ -163,13 +164,13 @@ in ``signoff/pending``.
      - LSB
    * - trim_range
      - 2 to 13
-     - 2 to 13
-     - 80 runs
+     - 2 and 13
+     - 80 runs, codes 2 to 13
      -
    * - settling (missed)
      - max 2
-     - 5.074
-     - 4 runs, 1.993 (ff_hot) to 5.074 (ss_hot)
+     - 5.094
+     - 4 runs, 2.020 (ff_hot) to 5.094 (ss_hot), steps of at most 20 ps
      - ns
    * - z_sink (missed)
      - min 200
@@ -219,10 +220,15 @@ in ``signoff/pending``.
    * - vdump_excursion (missed)
      - max 10
      - 26.66
-     - 4 runs, 17.49 (tt) to 26.66 (ss_hot)
+     - 4 runs, 17.22 (tt) to 26.66 (ss_hot)
      - mV
    * - swap_cx (missed at ss_hot)
      - max 7.5
      - 70.35
      - 4 runs, 6.608 (tt) to 70.35 (ss_hot)
      - fF
+   * - rail_drop
+     - max 0.05
+     - 0.01306
+     - drawn straps, no corner bears on it
+     - mV

@@ -666,3 +666,45 @@ was tried with 20 fingers of 10.5 um: the narrower fingers raised the untrimmed 
 from 2.437 to 2.468 mA and moved the trim code from 6 to 5 (8 to 7 at ss_hot; trim bench,
 schematic netlists). trim_range allows codes 2 to 13 and ff_hot already trims at code 4 without
 mismatch, so the reference mirror would be re-centred with that change; it was not adopted.
+
+INL against the stretch row
+---------------------------
+
+inl_stretch asks for 1 LSB. In the sign-off run of commit 65d36f7 (INL bench, schematic netlists,
+20 mismatch samples a corner) the INL was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean
+     - Standard deviation
+     - Worst
+   * - tt
+     - 0.61
+     - 0.25
+     - 1.23
+   * - ss_cold
+     - 0.69
+     - 0.26
+     - 1.39
+   * - ss_hot
+     - 1.05
+     - 0.28
+     - 1.84
+   * - ff_hot
+     - 0.58
+     - 0.23
+     - 1.10
+
+16 of the 80 samples exceed 1 LSB. Two parts have to go. The systematic part is the output
+impedance: without mismatch the INL is 0.17 LSB at tt, and the higher mean at ss_hot, where z_sink
+and z_source are lowest, is that part growing. The revised section, whose impedances meet their
+rows, gave 0.006 LSB at tt without mismatch. The random part scales with sigma(I)/I, that is with
+one over the square root of the source area. Bringing the worst tt sample from 1.23 to 0.8 LSB, a
+margin for the other corners once the systematic part is gone, takes 1.54 times less sigma, so
+about 2.4 times the area of both sections: about 530 um2 for each PMOS source and 3,400 um2 for
+each NMOS sink, and the grids grow by the same factor. The other route is calibration: a small trim
+of each slice's current (for example 3 bits of 0.1%), set once against one reference slice at
+test or start-up, removes the random part without the area, at the cost of a comparator, the
+per-slice trim devices and a calibration sequence. Neither was built.

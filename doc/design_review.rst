@@ -104,18 +104,20 @@ First reading
      - The run caps added up to more than 30 minutes on 8 cores.
      - minor
      - Each bench sets ``minutes``; the faults aim at short benches.
-     - Every bench sets ``minutes``. The run of ``.ci/run`` on a clean clone of commit 47dd70f,
-       started at 03:57 UTC on 22 December 2026 on 8 cores with nothing else running, took 34
-       minutes: 2 in the tests and 31 in the sign-off run, against the aim of 30. Shares of the
-       sign-off's run time, summed over each bench's runs (243 run-minutes with eight at a time):
-       inl 166 (80 samples), function 30, vdump 10, settling 10, power 10 (the longest single
-       run), zout 8, swap 3.5, cout 3.5, trim 1.2, idle under 0.1. A run on commit 67f9c8d with
-       one more simulation beside it took 38 minutes. The CI run of the previous
-       submission took 101 minutes, and three of its transients hit the runner's 20-minute limit;
-       the DC sweeps now ramp the trim bits, the dummy strips no longer float, and the transients
-       take steps of up to 0.2 ns, except the settling bench's of up to 20 ps
-       (``doc/design_notes.rst``). The remaining excess stands in ``signoff/pending`` as
-       ``ci_time``.
+     - Every bench sets ``minutes``. The run of ``.ci/run`` on a clean clone of commit 65d36f7,
+       started at 16:24 UTC on 22 December 2026 on 8 cores with nothing else running, took 55
+       minutes: 3 in the tests and 52 in the sign-off run, against the aim of 30. Shares of the
+       sign-off's run time, summed over each bench's runs from each run folder's first and last
+       file times (408 run-minutes with eight at a time):
+       inl 279 (80 samples, 3.5 minutes each), function 51, settling 21, power 15 (the longest
+       single run), zout 15, vdump 13, swap 6, cout 6, trim 2.3, idle and rail_drop under 0.2.
+       The benches that did not change since commit 47dd70f took 1.5 to 1.9 times the
+       run-minutes of its run (inl 279 against 166, function 51 against 30), so most of the rise
+       comes from slower runs of the same decks, not from the project's changes. The settling bench's
+       20 ps steps added about 4 run-minutes at equal speed. The CI run of the commit that
+       landed before (6d0067a) took 1799 s. The INL samples remain about 68% of the run time,
+       each code step falling back to a fresh operating point (``doc/design_notes.rst``), and
+       the excess stands in ``signoff/pending`` as ``ci_time``.
 
 Second reading
 --------------
