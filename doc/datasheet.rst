@@ -136,8 +136,8 @@ Characteristics
 The table comes from the sign-off run of ``.ci/run`` on a clean clone of commit 65d36f7, started
 at 16:24 UTC on 22 December 2026 on 8 cores, which ended in ``SIGNOFF OPEN``. Every simulated
 figure is from the schematic netlists; rail_drop is computed from the straps of the drawn
-current-source grids, the only part of the layout drawn so far. Rows that are missed or not built are listed with their reasons
-in ``signoff/pending``.
+current-source grids, the only part of the layout drawn so far. Rows that are missed or not
+built are listed with their reasons in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
