@@ -459,9 +459,10 @@ by hand outside the project with ngspice's ``rusage``. Iterations are Newton ite
   size.
 * With both boosters of that slice replaced by ideal sources on rp and rn, a flip costs about 100
   iterations. With only one booster replaced it costs about 200. Loading rp and rn with 200 kohm to
-  cut the boosters' gain did not help (600 to 670 for three steps), nor did reltol 1e-4, itl2 of 5,
-  10 or 1000, gmin of 1e-9 or 1e-10, gminsteps of 0, 1 or 3, abstol 1e-10 with vntol 1e-5, or
-  1 Mohm from every switched capacitor node to 0.6 V (25 % fewer).
+  cut the boosters' gain did not help (600 to 670 for three steps), nor did reltol 1e-4, itl2 of
+  10 or 1000 (at 5 the run stopped without a result), gmin of 1e-9 or 1e-10, gminsteps of 0, 1
+  or 3, abstol 1e-10 with vntol 1e-5, or 1 Mohm from every switched capacitor node to 0.6 V (25 %
+  fewer).
 * vdump held by an ideal source took 20 % off the sweep (3750 against 4601 iterations for codes -16
   to -6). On the first circuit the same change took the count down sixfold, so a stiffer vdump is
   not the remedy here.
