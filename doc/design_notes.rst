@@ -636,37 +636,43 @@ Current-source grids drawn
 --------------------------
 
 ``layout/nictri_array.tcl`` draws the first part of the array with the kit's Magic device
-generators: the PMOS sources and the NMOS sinks of the 16 slices, each grid 8 x 8 units inside a
-ring of 36 dummy units. A slice's four units sit at one position of the lower-left quadrant and its
-three mirror images about the grid centre, so every slice's centroid is the centre and linear
-gradients in x and y cancel; quadratic gradients do not. The script checks the centroids as it
-draws. A PMOS unit is 5 fingers of 10.5 um at L = 1.05 um, an NMOS unit 5 fingers of 10 um at
-L = 7 um. The PMOS grid is 136.5 um x 144.6 um and the NMOS grid 434.0 um x 139.6 um; the top
-cell is 434.0 um x 304.2 um with the pin edges facing across 20 um.
+generators: the PMOS sources and the NMOS sinks of the 16 slices, each grid inside a ring of dummy
+units. Each NMOS sink is four units of 5 fingers of 10 um at L = 7 um in an 8 x 8 grid; a slice's
+four units sit at one position of the lower-left quadrant and its three mirror images about the
+grid centre. Each PMOS source is two units of 7 fingers of 15 um at L = 1.05 um in an 8 x 4 grid,
+because the schematic's 14 fingers do not split into four; a slice's two units sit at one position
+of the lower two rows and its image through the grid centre. Every slice's centroid is then the
+grid centre, so linear gradients in x and y cancel; quadratic gradients do not. The script checks
+the centroids as it draws. The PMOS grid is 165.1 um x 119.6 um and the NMOS grid 434.0 um x
+139.6 um, with their pin edges facing across 20 um.
 
 Each unit's drain rises on Metal3 to one Metal2 track a row, which runs to its slice's Metal3 bus
 line at the grid edge, and each slice has one Metal4 pin (ps0 to ps15, ns0 to ns15). The gate lines
 are Metal3 a row, fed from a Metal2 spine. Each row has a TopMetal1 supply rail, fed by three
-TopMetal2 trunks (west dummies, centre, east dummies) that run to both grid edges.
+TopMetal2 trunks (west dummies, centre, east dummies) that run to both grid edges. A flat Magic
+extraction of the two grids, read by hand, gives every ps net 14 fingers and 210 um of PMOS with
+gate vbp and the other terminal on vdda, and every ns net 20 fingers and 200 um of NMOS on vbn and
+vss, as in the schematic; every dummy finger has all its terminals on its rail. This is not LVS.
 
 The strap widths were set with the rail_drop row: the network that the script writes, solved by
 ``scripts/rail_drop.py`` with the maximum sheet resistances of the SG13G2 process specification
-(section 2.13, scaled to 85 C), gives 0.0131 mV between the extreme vdda taps and 0.0084 mV on vss
-against 0.05 mV (``make array-layout`` with the script as committed beside this section). The rails are 4 um (PMOS) and
-8 um (NMOS) wide and the trunks 8 um and 16 um; vias are not in the network, so the widths hold
-the figure near a quarter of the limit. The kit's KLayout deck finds no error on the two grids
-(``make array-drc``, one thread, 21 s), apart from the chip-level density rules, which fail
-because no fill is drawn (Metal1 6%, Metal2 7%, Metal3 23%, Metal4 and Metal5 under 1%, TopMetal2
-8%). Antenna rules were not run.
+(section 2.13, scaled to 85 C), gives 0.0104 mV between the extreme vdda taps and 0.0084 mV on vss
+against 0.05 mV (``make array-layout`` with the script as committed beside this section). The
+rails are 4 um (PMOS) and 8 um (NMOS) wide and the trunks 8 um and 16 um; vias are not in the
+network, so the widths hold the figure near a quarter of the limit. The strap widths leave little
+to spare for a slip: PMOS trunks ten times narrower give 0.053 mV, NMOS trunks ten times narrower
+0.054 mV, NMOS rails ten times narrower 0.041 mV and a missing centre trunk 0.031 mV. The kit's
+KLayout deck finds no error on the two grids (``make array-drc``, one thread, 21 s), apart from the
+chip-level density rules, which fail because no fill is drawn (Metal1 7%, Metal2 7%, Metal3 25%,
+Metal4 and Metal5 under 1%, TopMetal2 8%). Antenna rules were not run.
 
 Not drawn yet: the slice strips (switches, cascodes, latch, drivers, dump capacitors), the bias
 slices, the clock spine and the output buses, so there is no LVS, extraction or analog
-configuration. The PMOS units add up to 20 fingers of 10.5 um a slice, because the schematic's 14
-fingers of 15 um do not split into four units; one of the two must change before LVS. The schematic
-was tried with 20 fingers of 10.5 um: the narrower fingers raised the untrimmed full scale at tt
-from 2.437 to 2.468 mA and moved the trim code from 6 to 5 (8 to 7 at ss_hot; trim bench,
-schematic netlists). trim_range allows codes 2 to 13 and ff_hot already trims at code 4 without
-mismatch, so the reference mirror would be re-centred with that change; it was not adopted.
+configuration. A first drawing used four PMOS units of 5 fingers of 10.5 um, which did not match the
+schematic. The schematic was tried with 20 fingers of 10.5 um: the narrower fingers raised the
+untrimmed full scale at tt from 2.437 to 2.468 mA and moved the trim code from 6 to 5 (8 to 7 at
+ss_hot; trim bench, schematic netlists), and the 80 INL samples of the sign-off run of commit
+65d36f7 already used codes 2 to 13, so the units follow the schematic instead.
 
 INL against the stretch row
 ---------------------------

@@ -52,10 +52,10 @@ First reading
      - Straps fed from both ends and the centre, sized for 0.05 mV.
      - Project row ``rail_drop``: ``layout/nictri_array.tcl`` writes the strap network that it
        drew (TopMetal1 rails, TopMetal2 trunks fed at both ends, at the west and east dummies and
-       the centre), and ``scripts/rail_drop.py`` solves it with 18.75 uA at each source unit:
-       0.0131 mV between the extreme vdda taps and 0.0084 mV on vss, with the maximum sheet
-       resistance at 85 C. Vias are left out of the network. The planted fault
-       ``trunk_width_slip`` (PMOS trunks typed 0.8 um) gives 0.103 mV and fails the row. The
+       the centre), and ``scripts/rail_drop.py`` solves it with each unit's share of the slice
+       current: 0.0104 mV between the extreme vdda taps and 0.0084 mV on vss, with the maximum
+       sheet resistance at 85 C. Vias are left out of the network. The planted fault
+       ``trunk_width_slip`` (PMOS trunks typed 0.8 um) gives 0.053 mV and fails the row. The
        resistance extraction that would show the INL's shift is not run yet.
    * - DR5
      - A trim search through the registered decoder reads zero at every step and ends at code 15.

@@ -7,13 +7,12 @@ if {[info exists ::env(NICTRI_LAYOUT_DIR)]} {
 }
 
 # Slice devices
-# The PMOS slice is drawn as 20 fingers of 10.5 um, not the schematic's 14 of 15 um, because 14
-# fingers do not split into four units. No finger may exceed 15 um: the kit's PSP model misbehaves
-# on wider ones.
+# The PMOS source keeps the schematic's 14 fingers of 15 um as two units of 7, since 14 fingers do
+# not split into four; the NMOS sink's 20 fingers of 10 um make four units of 5. No finger may exceed
+# 15 um: the kit's PSP model misbehaves on wider ones.
 set slice_current 75e-6
-set units_per_slice 4
-set pmos_unit {kind sg13_lv_pmos w 10.5 l 1.05 nf 5 slice_w 210 grid pgrid net vdda gate vbp pin ps}
-set nmos_unit {kind sg13_lv_nmos w 10 l 7 nf 5 slice_w 200 grid ngrid net vss gate vbn pin ns}
+set pmos_unit {kind sg13_lv_pmos w 15 l 1.05 nf 7 units 2 rows 4 slice_w 210 grid pgrid net vdda gate vbp pin ps}
+set nmos_unit {kind sg13_lv_nmos w 10 l 7 nf 5 units 4 rows 8 slice_w 200 grid ngrid net vss gate vbn pin ns}
 set finger_limit 15.0
 
 # Routing pitches
@@ -156,38 +155,50 @@ proc draw_unit {cell spec role} {
 }
 
 # Common-centroid slice map
-# Quadrant position (a, b) of the 4 x 4 lower-left quadrant holds slice 4b + a; the other three units
-# are its mirror images about the grid centre, so every slice's centroid is the centre itself.
-proc slice_at {column row} {
-    set a [expr {$column < 4 ? $column : 7 - $column}]
-    set b [expr {$row < 4 ? $row : 7 - $row}]
-    return [expr {4 * $b + $a}]
+# In an 8 x 8 grid, quadrant position (a, b) of the lower-left 4 x 4 holds slice 4b + a and the other
+# three units are its mirror images about the grid centre. In an 8 x 4 grid the lower two rows hold
+# the slices in order and the upper two their images through the centre. Either way every slice's
+# centroid is the centre itself.
+proc slice_at {column row rows} {
+    if {$rows == 8} {
+        set a [expr {$column < 4 ? $column : 7 - $column}]
+        set b [expr {$row < 4 ? $row : 7 - $row}]
+        return [expr {4 * $b + $a}]
+    }
+    if {$row >= $rows / 2} {
+        set column [expr {7 - $column}]
+        set row [expr {$rows - 1 - $row}]
+    }
+    return [expr {8 * $row + $column}]
 }
 
-# Check that every slice has four units with their centroid at the grid centre
-proc check_centroids {} {
+# Check that every slice has its units with their centroid at the grid centre
+proc check_centroids {spec} {
+    set rows [dict get $spec rows]
+    set count [dict get $spec units]
     set places {}
     for {set column 0} {$column < 8} {incr column} {
-        for {set row 0} {$row < 8} {incr row} {
-            dict lappend places [slice_at $column $row] [list $column $row]
+        for {set row 0} {$row < $rows} {incr row} {
+            dict lappend places [slice_at $column $row $rows] [list $column $row]
         }
     }
+    set centre_y [expr {($rows - 1) / 2.0}]
     foreach slice [lsort -integer [dict keys $places]] {
         set units [dict get $places $slice]
         set x 0.0
         set y 0.0
         foreach unit $units {
-            set x [expr {$x + [lindex $unit 0] / 4.0}]
-            set y [expr {$y + [lindex $unit 1] / 4.0}]
+            set x [expr {$x + double([lindex $unit 0]) / $count}]
+            set y [expr {$y + double([lindex $unit 1]) / $count}]
         }
-        if {[llength $units] != 4 || $x != 3.5 || $y != 3.5} {
+        if {[dict size $places] != 16 || [llength $units] != $count || $x != 3.5 || $y != $centre_y} {
             error "slice $slice has units $units, centroid ($x, $y)"
         }
     }
-    report "[dict size $places] slices of 4 units, every centroid at the grid centre (3.5, 3.5) in unit pitches"
+    report "[dict get $spec grid]: 16 slices of $count units, every centroid at the grid centre (3.5, $centre_y) in unit pitches"
 }
 
-# Draw one grid: 8 x 8 units inside a ring of dummies, drain tracks, bus, gate spine and straps
+# Draw one grid: 8 columns of units inside a ring of dummies, drain tracks, bus, gate spine and straps
 # Grid coordinates put the centre of the corner dummy at the origin; the bus and pins lie south.
 proc draw_grid {spec} {
     global track_width track_pitch channel_gap row_gap bus_width bus_pitch bus_margin
@@ -206,7 +217,8 @@ proc draw_grid {spec} {
     set channel [expr {2 * $channel_gap + 7 * $track_pitch + $track_width}]
     set column_pitch [expr {round((2 * $ring_outer + $channel) * 100) / 100.0}]
     set row_pitch [expr {round((2 * $half_height + $row_gap) * 100) / 100.0}]
-    set top [expr {9 * $row_pitch + $half_height}]
+    set rows [dict get $spec rows]
+    set top [expr {($rows + 1) * $row_pitch + $half_height}]
     set bottom [expr {-$half_height}]
     set right_edge [expr {9 * $column_pitch + $half_width}]
     set edge [expr {$bottom - 2 * $bus_margin - 15 * $bus_pitch}]
@@ -216,9 +228,9 @@ proc draw_grid {spec} {
     report "grid $name: column pitch $column_pitch um, row pitch $row_pitch um"
 
     # Place the units
-    for {set row 0} {$row < 10} {incr row} {
+    for {set row 0} {$row < $rows + 2} {incr row} {
         for {set column 0} {$column < 10} {incr column} {
-            set role [expr {$row in {0 9} || $column in {0 9} ? "dummy" : "active"}]
+            set role [expr {$row in [list 0 [expr {$rows + 1}]] || $column in {0 9} ? "dummy" : "active"}]
             set cell [expr {$role eq "dummy" ? $dummy_cell : $active_cell}]
             box values 0 0 0 0
             getcell $cell child 0 0 parent [um [expr {$column * $column_pitch}]] [um [expr {$row * $row_pitch}]]
@@ -233,8 +245,8 @@ proc draw_grid {spec} {
     # Route each active drain down its column channel to the bus line of its slice
     for {set column 0} {$column < 8} {incr column} {
         set x0 [expr {($column + 1) * $column_pitch + $ring_outer + $channel_gap + $track_width / 2.0}]
-        for {set row 0} {$row < 8} {incr row} {
-            set slice [slice_at $column $row]
+        for {set row 0} {$row < $rows} {incr row} {
+            set slice [slice_at $column $row $rows]
             set y0 [expr {($row + 1) * $row_pitch}]
             set x [expr {$x0 + $row * $track_pitch}]
             set bus_y [expr {$bottom - $bus_margin - $slice * $bus_pitch}]
@@ -262,9 +274,9 @@ proc draw_grid {spec} {
 
     # Run the gate spine in the empty channel beside the west dummies
     set spine [expr {$ring_outer + $channel / 2.0}]
-    set spine_top [expr {8 * $row_pitch + $gate_y + 0.15}]
+    set spine_top [expr {$rows * $row_pitch + $gate_y + 0.15}]
     rect m2 [expr {$spine - 0.2}] $edge [expr {$spine + 0.2}] $spine_top
-    for {set row 1} {$row <= 8} {incr row} {
+    for {set row 1} {$row <= $rows} {incr row} {
         set y [expr {$row * $row_pitch + $gate_y}]
         rect m3 [expr {$spine - 0.2}] [expr {$y - 0.15}] \
             [expr {8 * $column_pitch + [lindex $gates end] + $half_l}] [expr {$y + 0.15}]
@@ -277,7 +289,7 @@ proc draw_grid {spec} {
     set trunk [dict get $trunk_width $name]
     set trunk_x [list 0.0 $centre_x [expr {9 * $column_pitch}]]
     set rail_y {}
-    for {set row 0} {$row < 10} {incr row} {
+    for {set row 0} {$row < $rows + 2} {incr row} {
         lappend rail_y [expr {$row * $row_pitch + $tap_y}]
     }
     lappend ports {*}[draw_straps [dict get $spec net] -$half_width $right_edge $rail_y $rail \
@@ -289,7 +301,8 @@ proc draw_grid {spec} {
     }
     dict create ports $ports centre_x $centre_x edge $edge top $top bottom $bottom \
         width [expr {$right_edge + $half_width}] height [expr {$top - $edge}] \
-        rail $rail trunk $trunk trunk_x $trunk_x rail_y $rail_y tap_x $tap_x
+        rail $rail trunk $trunk trunk_x $trunk_x rail_y $rail_y tap_x $tap_x \
+        rows $rows units [dict get $spec units]
 }
 
 # Draw TopMetal1 rails across the rows and TopMetal2 trunks over them
@@ -314,11 +327,12 @@ proc draw_straps {net left right rail_y rail trunk_x bottom top trunk} {
 
 # Write one grid's strap network for scripts/rail_drop.py
 # Each rail is cut into segments between taps and trunk crossings; the trunks run from edge to
-# edge with both ends on the feed. Vias and the unit bars are left out. Rows 0 and 9 hold dummies.
+# edge with both ends on the feed. Vias and the unit bars are left out. The first and last rows
+# hold dummies.
 proc write_straps {channel name layout} {
-    global rs_rail rs_trunk slice_current units_per_slice
+    global rs_rail rs_trunk slice_current
     dict with layout {}
-    set unit_current [expr {$slice_current / $units_per_slice}]
+    set unit_current [expr {$slice_current / $units}]
     puts $channel "rail $name"
     puts $channel "feed feed"
 
@@ -340,7 +354,7 @@ proc write_straps {channel name layout} {
     foreach y $rail_y {
         set points {}
         foreach x $trunk_x {lappend points [list $x [format "t%.2f_%.2f" $x $y]]}
-        if {$row > 0 && $row < 9} {
+        if {$row > 0 && $row <= $rows} {
             set column 1
             foreach x $tap_x {
                 set node "u${row}_$column"
@@ -383,21 +397,21 @@ proc place_ports {ports x0 y0 flip} {
 }
 
 proc main {} {
-    global build pmos_unit nmos_unit finger_limit units_per_slice
+    global build pmos_unit nmos_unit finger_limit
 
     # Check the unit split against the slice devices
     foreach spec [list $pmos_unit $nmos_unit] {
-        set total [expr {$units_per_slice * [dict get $spec nf] * [dict get $spec w]}]
+        set count [dict get $spec units]
+        set total [expr {$count * [dict get $spec nf] * [dict get $spec w]}]
         if {[dict get $spec w] > $finger_limit} {
             error "[dict get $spec kind] finger [dict get $spec w] um is wider than $finger_limit um"
         }
         if {abs($total - [dict get $spec slice_w]) > 1e-6} {
             error "[dict get $spec kind] units add up to $total um, not [dict get $spec slice_w] um"
         }
-        report "[dict get $spec kind]: $units_per_slice units of [dict get $spec nf] x [dict get $spec w] um = $total um a slice"
+        report "[dict get $spec kind]: $count units of [dict get $spec nf] x [dict get $spec w] um = $total um a slice"
+        check_centroids $spec
     }
-
-    check_centroids
 
     file mkdir $build
     cd $build
