@@ -133,8 +133,8 @@ corner and sample, and every trimmed bench prints the chosen ``trim_code`` and `
 Characteristics
 ---------------
 
-The table comes from the sign-off run of ``.ci/run`` on a clean clone of commit 65d36f7, started
-at 16:24 UTC on 22 December 2026 on 8 cores, which ended in ``SIGNOFF OPEN``. Every simulated
+The table comes from the sign-off run of ``.ci/run`` on a clean clone of commit e816054, started
+at 17:41 UTC on 22 December 2026 on 8 cores, which ended in ``SIGNOFF OPEN``. Every simulated
 figure is from the schematic netlists; rail_drop is computed from the straps of the drawn
 current-source grids, the only part of the layout drawn so far. Rows that are missed or not
 built are listed with their reasons in ``signoff/pending``.
@@ -229,6 +229,6 @@ built are listed with their reasons in ``signoff/pending``.
      - fF
    * - rail_drop
      - max 0.05
-     - 0.01306
+     - 0.01038
      - drawn straps, no corner bears on it
      - mV

@@ -104,11 +104,12 @@ First reading
      - The run caps added up to more than 30 minutes on 8 cores.
      - minor
      - Each bench sets ``minutes``; the faults aim at short benches.
-     - Every bench sets ``minutes``. The run of ``.ci/run`` on a clean clone of commit 65d36f7,
-       started at 16:24 UTC on 22 December 2026 on 8 cores with nothing else running, took 55
-       minutes: 3 in the tests and 52 in the sign-off run, against the aim of 30. Shares of the
-       sign-off's run time, summed over each bench's runs from each run folder's first and last
-       file times (408 run-minutes with eight at a time):
+     - Every bench sets ``minutes``. The run of ``.ci/run`` on a clean clone of commit e816054,
+       started at 17:41 UTC on 22 December 2026 on 8 cores with nothing else running, took 56
+       minutes: 3 in the tests and 53 in the sign-off run, against the aim of 30; the run of
+       commit 65d36f7 an hour before took 55. Shares of the sign-off's run time in the run of
+       65d36f7, summed over each bench's runs from each run folder's first and last file times
+       (408 run-minutes with eight at a time; 409 in the later run):
        inl 279 (80 samples, 3.5 minutes each), function 51, settling 21, power 15 (the longest
        single run), zout 15, vdump 13, swap 6, cout 6, trim 2.3, idle and rail_drop under 0.2.
        The benches that did not change since commit 47dd70f took 1.5 to 1.9 times the
