@@ -19,9 +19,8 @@ LAYOUT_PNG := doc/plots/nictri_array.png
 # Magic exits 0 when it never reaches the script, so the outputs are checked as well.
 define LAYOUT_RUN
 	@mkdir -p $(LAYOUT_BUILD)
-	@rm -f $(LAYOUT_GDS) $(LAYOUT_BUILD)/nictri_array.mag
+	@rm -f $(LAYOUT_GDS) $(LAYOUT_BUILD)/nictri_array.mag $(LAYOUT_STRAPS)
 	@echo "magic: layout/nictri_array.tcl"
-	@rm -f $(LAYOUT_STRAPS)
 	@NICTRI_LAYOUT_DIR=$(LAYOUT_BUILD) $(MAGIC) -dnull -noconsole -rcfile $(LAYOUT_MAGICRC) layout/nictri_array.tcl < /dev/null > $(LAYOUT_LOG) 2>&1; \
 		status=$$?; grep -E '^layout: ' $(LAYOUT_LOG); \
 		if [ $$status -ne 0 ]; then tail -n 20 $(LAYOUT_LOG); echo "magic failed on layout/nictri_array.tcl (exit $$status)"; exit 1; fi

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from table import InputError, run
+from table import InputError, read_lines, run
 
 
 def parse_number(field, number, what):
@@ -21,14 +21,8 @@ def parse_number(field, number, what):
 
 
 def read_rails(path):
-    """The rails of a strap table: for each, its feeds, wires (a, b, ohms) and taps (slice, node, amps)."""
-    try:
-        with open(path, encoding="utf-8") as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise InputError(f"cannot read ({error.strerror})") from None
-    except UnicodeDecodeError:
-        raise InputError("not a text file") from None
+    """The rails of a strap table: for each, its feeds, wires (a, b, ohms) and taps (label, node, amps)."""
+    lines = read_lines(path)
 
     rails = {}
     current = None
@@ -65,7 +59,7 @@ def read_rails(path):
 
 
 def tap_drops(name, rail):
-    """The drop from the feeds to each slice's tap, solving the strap network by nodal analysis."""
+    """The drop from the feeds to each tap, solving the strap network by nodal analysis."""
     if not rail["feeds"]:
         raise InputError(f"rail {name} has no feed")
     if len(rail["taps"]) < 2:
@@ -102,7 +96,7 @@ def tap_drops(name, rail):
             raise InputError(f"rail {name}: node {node} has no path to a feed")
 
     drop = np.linalg.solve(conductance, drawn) if free else np.zeros(0)
-    return {slice_name: (float(drop[index[node]]) if node in index else 0.0) for slice_name, node, _ in rail["taps"]}
+    return {label: (float(drop[index[node]]) if node in index else 0.0) for label, node, _ in rail["taps"]}
 
 
 def measure(args):
@@ -120,9 +114,9 @@ def measure(args):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Worst supply drop between any two slices' taps.")
+    parser = argparse.ArgumentParser(description="Worst supply drop between any two source taps.")
     parser.add_argument("file", help="strap table: rail NAME, feed NODE, wire A B LENGTH_UM WIDTH_UM OHM_PER_SQUARE, "
-                                     "tap SLICE NODE AMPS")
+                                     "tap LABEL NODE AMPS")
     args = parser.parse_args(argv)
     return run("rail_drop", args.file, lambda: measure(args))
 

@@ -10,14 +10,18 @@ class InputError(Exception):
     pass
 
 
-def read_table(path, columns):
+def read_lines(path):
     try:
         with open(path, encoding="utf-8") as handle:
-            lines = handle.read().splitlines()
+            return handle.read().splitlines()
     except OSError as error:
         raise InputError(f"cannot read ({error.strerror})") from None
     except UnicodeDecodeError:
         raise InputError("not a text file") from None
+
+
+def read_table(path, columns):
+    lines = read_lines(path)
 
     # Skip comments and blank lines
     rows = []
