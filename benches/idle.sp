@@ -1,5 +1,7 @@
 Nictri idle slice bench
 
+.include ../spice/nictri_slice.spice
+
 .param vdd=1.2 vddd=1.2
 
 * supplies

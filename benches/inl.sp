@@ -1,6 +1,7 @@
 Nictri INL bench
 
 .param vdd=1.2 vddd=1.2
+.include ../spice/nictri_slice.spice
 .include ../spice/nictri_array.spice
 .include ../spice/nictri.spice
 .include include/dc_fixture.inc

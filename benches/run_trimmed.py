@@ -19,7 +19,7 @@ CODE_DELAY = 3e-9
 LEAD_PERIODS = 4
 SAMPLE_GUARD = 0.2e-9
 TRIM_MINUTES = 5
-UPPER_LEVELS = ["spice/nictri_array.spice", "spice/nictri.spice"]
+UPPER_LEVELS = ["spice/nictri_slice.spice", "spice/nictri_array.spice", "spice/nictri.spice"]
 KIT_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 

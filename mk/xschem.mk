@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEM ?= xschem
 
 XSCHEM_BUILD := build/xschem
-XSCHEM_CELLS := nictri_slice nictri_dummy nictri_casbias nictri_gbias nictri_refmirror nictri_dumpbias
+XSCHEM_CELLS := nictri_ctrl nictri_switch nictri_dummy nictri_casbias nictri_gbias nictri_refmirror nictri_dumpbias
 XSCHEM_NETLISTS := $(XSCHEM_CELLS:%=$(XSCHEM_BUILD)/%.spice)
 
 .PHONY: netlists

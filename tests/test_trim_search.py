@@ -9,7 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-CELLS = ["nictri_slice", "nictri_dummy", "nictri_casbias", "nictri_gbias", "nictri_refmirror", "nictri_dumpbias"]
+CELLS = ["nictri_ctrl", "nictri_switch", "nictri_dummy", "nictri_casbias", "nictri_gbias", "nictri_refmirror", "nictri_dumpbias"]
 
 
 def spice_init(folder):
@@ -39,8 +39,8 @@ def test_trim_search_stops_when_no_slice_reaches_the_outputs(tmp_path):
             f".lib {models}/cornerCAP.lib cap_typ", ".param vdd=1.2 vddd=1.2",
             f".include {KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
     deck += [f".include {ROOT}/build/xschem/{cell}.spice" for cell in CELLS]
-    deck += [f".include {ROOT}/spice/nictri_array.spice", f".include {ROOT}/spice/nictri.spice",
-             f".include {tmp_path}/benches/include/dc_fixture.inc", f".include {tmp_path}/benches/include/trim_search.inc",
+    deck += [f".include {ROOT}/spice/{level}.spice" for level in ("nictri_slice", "nictri_array", "nictri")]
+    deck += [f".include {tmp_path}/benches/include/dc_fixture.inc", f".include {tmp_path}/benches/include/trim_search.inc",
              ".end"]
     (tmp_path / "deck.sp").write_text("\n".join(deck) + "\n")
     spice_init(tmp_path)

@@ -4,8 +4,20 @@ K {}
 V {}
 S {}
 E {}
-T {Tri-level current slice} -400 -420 0 0 0.8 0.8 {weight=bold}
+T {Slice latches and switch drivers} -400 -420 0 0 0.8 0.8 {weight=bold}
 T {Ports} -400 -300 0 0 0.5 0.5 {weight=bold}
+C {iopin.sym} -250 -220 0 0 {name=p1 lab=vddd}
+C {iopin.sym} -250 -180 0 0 {name=p2 lab=vss}
+C {ipin.sym} -250 -140 0 0 {name=p3 lab=clk}
+C {ipin.sym} -250 -100 0 0 {name=p4 lab=pos}
+C {ipin.sym} -250 -60 0 0 {name=p5 lab=neg}
+C {ipin.sym} -250 -20 0 0 {name=p6 lab=dmp}
+C {opin.sym} -250 20 0 0 {name=p7 lab=sgp_p}
+C {opin.sym} -250 60 0 0 {name=p8 lab=sgp_n}
+C {opin.sym} -250 100 0 0 {name=p9 lab=sgp_d}
+C {opin.sym} -250 140 0 0 {name=p10 lab=sgn_p}
+C {opin.sym} -250 180 0 0 {name=p11 lab=sgn_n}
+C {opin.sym} -250 220 0 0 {name=p12 lab=sgn_d}
 T {Clock inverters} 130 -150 0 0 0.5 0.5 {weight=bold}
 T {twice the nmos width for equal edges} 380 -30 0 0 0.2 0.2 {layer=8}
 T {local clock inverter, min size} 380 130 0 0 0.2 0.2 {layer=8}
@@ -93,40 +105,6 @@ T {weak long pull-up, slow
 turn-off, make before break} 3830 1770 0 0 0.2 0.2 {layer=8}
 T {strong pull-down, fast
 turn-on of the dump switch} 3830 1930 0 0 0.2 0.2 {layer=8}
-T {PMOS source} 130 2230 0 0 0.5 0.5 {weight=bold}
-T {75 uA source, 220 um2 for
-0.15% sigma, vdsat 0.15 V
-to fit 0.42 V at 1.08 V} 380 2350 0 0 0.2 0.2 {layer=8}
-T {switch to outp, about 30
-mV drop at 75 uA} 380 2510 0 0 0.2 0.2 {layer=8}
-T {cascode to outp, wide for vdsat
-0.14 V in the 0.42 V stack} 380 2670 0 0 0.2 0.2 {layer=8}
-T {switch to outn, about 30
-mV drop at 75 uA} 830 2350 0 0 0.2 0.2 {layer=8}
-T {cascode to outn, as outp} 830 2510 0 0 0.2 0.2 {layer=8}
-T {switch to vdump, about 30
-mV drop at 75 uA} 1280 2350 0 0 0.2 0.2 {layer=8}
-T {cascode to vdump, as outp} 1280 2510 0 0 0.2 0.2 {layer=8}
-T {NMOS sink} 1630 2230 0 0 0.5 0.5 {weight=bold}
-T {cascode from outp, as outn} 1880 2350 0 0 0.2 0.2 {layer=8}
-T {switch from outp, 20 mV drop} 1880 2510 0 0 0.2 0.2 {layer=8}
-T {75 uA sink, 1400 um2 for
-matching, vdsat 0.16 V} 1880 2670 0 0 0.2 0.2 {layer=8}
-T {cascode from outn, gm ro
-about 25 at 0.3 V} 2330 2350 0 0 0.2 0.2 {layer=8}
-T {switch from outn, 20 mV
-drop at 75 uA} 2330 2510 0 0 0.2 0.2 {layer=8}
-T {cascode from vdump, as outn} 2780 2350 0 0 0.2 0.2 {layer=8}
-T {switch from vdump, 20 mV drop} 2780 2510 0 0 0.2 0.2 {layer=8}
-T {Dump capacitors} 3130 2230 0 0 0.5 0.5 {weight=bold}
-T {dump capacitor switch, pmos
-half for the 0.6 V output} 3380 2350 0 0 0.2 0.2 {layer=8}
-T {dump capacitor switch, nmos half} 3380 2510 0 0 0.2 0.2 {layer=8}
-T {dump capacitor on outp, sized to the
-active section extra capacitance} 3830 2350 0 0 0.2 0.2 {layer=8}
-T {dump capacitor switch, pmos half} 4280 2350 0 0 0.2 0.2 {layer=8}
-T {dump capacitor switch, nmos half} 4280 2510 0 0 0.2 0.2 {layer=8}
-T {dump capacitor on outn, as outp} 4730 2350 0 0 0.2 0.2 {layer=8}
 N 250 -30 250 -50 {lab=vddd}
 N 250 30 250 80 {lab=clkb}
 N 250 80 290 80 {lab=clkb}
@@ -513,128 +491,6 @@ N 3660 1960 3640 1960 {lab=dn}
 N 3700 1960 3705 1960 {lab=vss}
 N 3705 1960 3705 1990 {lab=vss}
 N 3705 1990 3700 1990 {lab=vss}
-N 250 2350 250 2330 {lab=vdda}
-N 250 2410 250 2460 {lab=ps}
-N 250 2460 290 2460 {lab=ps}
-N 210 2380 190 2380 {lab=vbp}
-N 250 2380 255 2380 {lab=vdda}
-N 255 2380 255 2350 {lab=vdda}
-N 255 2350 250 2350 {lab=vdda}
-N 250 2510 250 2460 {lab=ps}
-N 250 2570 250 2620 {lab=pp}
-N 250 2620 290 2620 {lab=pp}
-N 210 2540 190 2540 {lab=sgp_p}
-N 250 2540 255 2540 {lab=vdda}
-N 255 2540 255 2495 {lab=vdda}
-N 255 2495 280 2495 {lab=vdda}
-N 250 2670 250 2620 {lab=pp}
-N 250 2730 250 2750 {lab=outp}
-N 210 2700 190 2700 {lab=vbpc}
-N 250 2700 255 2700 {lab=vdda}
-N 255 2700 255 2655 {lab=vdda}
-N 255 2655 280 2655 {lab=vdda}
-N 700 2350 700 2330 {lab=ps}
-N 700 2410 700 2460 {lab=pn}
-N 700 2460 740 2460 {lab=pn}
-N 660 2380 640 2380 {lab=sgp_n}
-N 700 2380 705 2380 {lab=vdda}
-N 705 2380 705 2335 {lab=vdda}
-N 705 2335 730 2335 {lab=vdda}
-N 700 2510 700 2460 {lab=pn}
-N 700 2570 700 2590 {lab=outn}
-N 660 2540 640 2540 {lab=vbpc}
-N 700 2540 705 2540 {lab=vdda}
-N 705 2540 705 2495 {lab=vdda}
-N 705 2495 730 2495 {lab=vdda}
-N 1150 2350 1150 2330 {lab=ps}
-N 1150 2410 1150 2460 {lab=pd}
-N 1150 2460 1190 2460 {lab=pd}
-N 1110 2380 1090 2380 {lab=sgp_d}
-N 1150 2380 1155 2380 {lab=vdda}
-N 1155 2380 1155 2335 {lab=vdda}
-N 1155 2335 1180 2335 {lab=vdda}
-N 1150 2510 1150 2460 {lab=pd}
-N 1150 2570 1150 2590 {lab=vdump}
-N 1110 2540 1090 2540 {lab=vbpc}
-N 1150 2540 1155 2540 {lab=vdda}
-N 1155 2540 1155 2495 {lab=vdda}
-N 1155 2495 1180 2495 {lab=vdda}
-N 1750 2350 1750 2330 {lab=outp}
-N 1750 2410 1750 2460 {lab=np}
-N 1750 2460 1790 2460 {lab=np}
-N 1710 2380 1690 2380 {lab=vbnc}
-N 1750 2380 1755 2380 {lab=vss}
-N 1755 2380 1755 2425 {lab=vss}
-N 1755 2425 1780 2425 {lab=vss}
-N 1750 2510 1750 2460 {lab=np}
-N 1750 2570 1750 2620 {lab=ns}
-N 1750 2620 1790 2620 {lab=ns}
-N 1710 2540 1690 2540 {lab=sgn_p}
-N 1750 2540 1755 2540 {lab=vss}
-N 1755 2540 1755 2585 {lab=vss}
-N 1755 2585 1780 2585 {lab=vss}
-N 1750 2670 1750 2620 {lab=ns}
-N 1750 2730 1750 2750 {lab=vss}
-N 1710 2700 1690 2700 {lab=vbn}
-N 1750 2700 1755 2700 {lab=vss}
-N 1755 2700 1755 2730 {lab=vss}
-N 1755 2730 1750 2730 {lab=vss}
-N 2200 2350 2200 2330 {lab=outn}
-N 2200 2410 2200 2460 {lab=nn}
-N 2200 2460 2240 2460 {lab=nn}
-N 2160 2380 2140 2380 {lab=vbnc}
-N 2200 2380 2205 2380 {lab=vss}
-N 2205 2380 2205 2425 {lab=vss}
-N 2205 2425 2230 2425 {lab=vss}
-N 2200 2510 2200 2460 {lab=nn}
-N 2200 2570 2200 2590 {lab=ns}
-N 2160 2540 2140 2540 {lab=sgn_n}
-N 2200 2540 2205 2540 {lab=vss}
-N 2205 2540 2205 2585 {lab=vss}
-N 2205 2585 2230 2585 {lab=vss}
-N 2650 2350 2650 2330 {lab=vdump}
-N 2650 2410 2650 2460 {lab=nd}
-N 2650 2460 2690 2460 {lab=nd}
-N 2610 2380 2590 2380 {lab=vbnc}
-N 2650 2380 2655 2380 {lab=vss}
-N 2655 2380 2655 2425 {lab=vss}
-N 2655 2425 2680 2425 {lab=vss}
-N 2650 2510 2650 2460 {lab=nd}
-N 2650 2570 2650 2590 {lab=ns}
-N 2610 2540 2590 2540 {lab=sgn_d}
-N 2650 2540 2655 2540 {lab=vss}
-N 2655 2540 2655 2585 {lab=vss}
-N 2655 2585 2680 2585 {lab=vss}
-N 3250 2350 3250 2330 {lab=outp}
-N 3250 2410 3250 2460 {lab=cpx}
-N 3250 2460 3290 2460 {lab=cpx}
-N 3210 2380 3190 2380 {lab=sgp_d}
-N 3250 2380 3255 2380 {lab=vdda}
-N 3255 2380 3255 2335 {lab=vdda}
-N 3255 2335 3280 2335 {lab=vdda}
-N 3250 2510 3250 2460 {lab=cpx}
-N 3250 2570 3250 2590 {lab=outp}
-N 3210 2540 3190 2540 {lab=sgn_d}
-N 3250 2540 3255 2540 {lab=vss}
-N 3255 2540 3255 2585 {lab=vss}
-N 3255 2585 3280 2585 {lab=vss}
-N 3700 2350 3700 2330 {lab=cpx}
-N 3700 2410 3700 2430 {lab=vss}
-N 4150 2350 4150 2330 {lab=outn}
-N 4150 2410 4150 2460 {lab=cnx}
-N 4150 2460 4190 2460 {lab=cnx}
-N 4110 2380 4090 2380 {lab=sgp_d}
-N 4150 2380 4155 2380 {lab=vdda}
-N 4155 2380 4155 2335 {lab=vdda}
-N 4155 2335 4180 2335 {lab=vdda}
-N 4150 2510 4150 2460 {lab=cnx}
-N 4150 2570 4150 2590 {lab=outn}
-N 4110 2540 4090 2540 {lab=sgn_d}
-N 4150 2540 4155 2540 {lab=vss}
-N 4155 2540 4155 2585 {lab=vss}
-N 4155 2585 4180 2585 {lab=vss}
-N 4600 2350 4600 2330 {lab=cnx}
-N 4600 2410 4600 2430 {lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 230 160 0 0 {name=Mci1n
 l=0.13u
 w=0.5u
@@ -1067,178 +923,6 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_pmos.sym} 230 2380 0 0 {name=Mpcs
-l=1.05u
-w=210u
-ng=14
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_pmos.sym} 230 2540 0 0 {name=Mpsp
-l=0.13u
-w=8u
-ng=2
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 2380 0 0 {name=Mpsn
-l=0.13u
-w=8u
-ng=2
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1130 2380 0 0 {name=Mpsd
-l=0.13u
-w=8u
-ng=2
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_pmos.sym} 230 2700 0 0 {name=Mpcp
-l=0.5u
-w=96u
-ng=8
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 2540 0 0 {name=Mpcn
-l=0.5u
-w=96u
-ng=8
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1130 2540 0 0 {name=Mpcd
-l=0.5u
-w=96u
-ng=8
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1730 2700 0 0 {name=Mncs
-l=7u
-w=200u
-ng=20
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2180 2540 0 0 {name=Mnsn
-l=0.13u
-w=4u
-ng=2
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1730 2540 0 0 {name=Mnsp
-l=0.13u
-w=4u
-ng=2
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2630 2540 0 0 {name=Mnsd
-l=0.13u
-w=4u
-ng=2
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2180 2380 0 0 {name=Mncn
-l=1u
-w=40u
-ng=4
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1730 2380 0 0 {name=Mncp
-l=1u
-w=40u
-ng=4
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2630 2380 0 0 {name=Mncd
-l=1u
-w=40u
-ng=4
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3230 2540 0 0 {name=Mkpn
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3230 2380 0 0 {name=Mkpp
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cmim.sym} 3700 2380 0 0 {name=Ckp
-model=cap_cmim
-w=2u
-l=2u
-m=1
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4130 2540 0 0 {name=Mknn
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4130 2380 0 0 {name=Mknp
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cmim.sym} 4600 2380 0 0 {name=Ckn
-model=cap_cmim
-w=2u
-l=2u
-m=1
-spiceprefix=X
-}
-C {iopin.sym} -250 -220 0 0 {name=p1 lab=vdda}
-C {iopin.sym} -250 -180 0 0 {name=p2 lab=vddd}
-C {iopin.sym} -250 -140 0 0 {name=p3 lab=vss}
-C {ipin.sym} -250 -100 0 0 {name=p4 lab=clk}
-C {ipin.sym} -250 -60 0 0 {name=p5 lab=pos}
-C {ipin.sym} -250 -20 0 0 {name=p6 lab=neg}
-C {ipin.sym} -250 20 0 0 {name=p7 lab=dmp}
-C {ipin.sym} -250 60 0 0 {name=p8 lab=vbn}
-C {ipin.sym} -250 100 0 0 {name=p9 lab=vbp}
-C {ipin.sym} -250 140 0 0 {name=p10 lab=vbnc}
-C {ipin.sym} -250 180 0 0 {name=p11 lab=vbpc}
-C {iopin.sym} -250 220 0 0 {name=p12 lab=vdump}
-C {opin.sym} -250 260 0 0 {name=p13 lab=outp}
-C {opin.sym} -250 300 0 0 {name=p14 lab=outn}
 C {lab_pin.sym} 250 -50 0 0 {name=l15 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 290 80 0 1 {name=l16 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 190 80 0 0 {name=l17 sig_type=std_logic lab=clk}
@@ -1369,146 +1053,3 @@ C {lab_pin.sym} 3700 1750 0 0 {name=l141 sig_type=std_logic lab=vddd}
 C {lab_pin.sym} 3740 1880 0 1 {name=l142 sig_type=std_logic lab=sgp_d}
 C {lab_pin.sym} 3640 1880 0 0 {name=l143 sig_type=std_logic lab=dn}
 C {lab_pin.sym} 3700 2010 0 0 {name=l144 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 250 2330 0 0 {name=l145 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 290 2460 0 1 {name=l146 sig_type=std_logic lab=ps}
-C {lab_pin.sym} 190 2380 0 0 {name=l147 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 290 2620 0 1 {name=l148 sig_type=std_logic lab=pp}
-C {lab_pin.sym} 190 2540 0 0 {name=l149 sig_type=std_logic lab=sgp_p}
-C {lab_pin.sym} 280 2495 0 1 {name=l150 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 250 2750 0 0 {name=l151 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 190 2700 0 0 {name=l152 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 280 2655 0 1 {name=l153 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 700 2330 0 0 {name=l154 sig_type=std_logic lab=ps}
-C {lab_pin.sym} 740 2460 0 1 {name=l155 sig_type=std_logic lab=pn}
-C {lab_pin.sym} 640 2380 0 0 {name=l156 sig_type=std_logic lab=sgp_n}
-C {lab_pin.sym} 730 2335 0 1 {name=l157 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 700 2590 0 0 {name=l158 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 640 2540 0 0 {name=l159 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 730 2495 0 1 {name=l160 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1150 2330 0 0 {name=l161 sig_type=std_logic lab=ps}
-C {lab_pin.sym} 1190 2460 0 1 {name=l162 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 1090 2380 0 0 {name=l163 sig_type=std_logic lab=sgp_d}
-C {lab_pin.sym} 1180 2335 0 1 {name=l164 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1150 2590 0 0 {name=l165 sig_type=std_logic lab=vdump}
-C {lab_pin.sym} 1090 2540 0 0 {name=l166 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 1180 2495 0 1 {name=l167 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 1750 2330 0 0 {name=l168 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 1790 2460 0 1 {name=l169 sig_type=std_logic lab=np}
-C {lab_pin.sym} 1690 2380 0 0 {name=l170 sig_type=std_logic lab=vbnc}
-C {lab_pin.sym} 1780 2425 0 1 {name=l171 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1790 2620 0 1 {name=l172 sig_type=std_logic lab=ns}
-C {lab_pin.sym} 1690 2540 0 0 {name=l173 sig_type=std_logic lab=sgn_p}
-C {lab_pin.sym} 1780 2585 0 1 {name=l174 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1750 2750 0 0 {name=l175 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1690 2700 0 0 {name=l176 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 2200 2330 0 0 {name=l177 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 2240 2460 0 1 {name=l178 sig_type=std_logic lab=nn}
-C {lab_pin.sym} 2140 2380 0 0 {name=l179 sig_type=std_logic lab=vbnc}
-C {lab_pin.sym} 2230 2425 0 1 {name=l180 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2200 2590 0 0 {name=l181 sig_type=std_logic lab=ns}
-C {lab_pin.sym} 2140 2540 0 0 {name=l182 sig_type=std_logic lab=sgn_n}
-C {lab_pin.sym} 2230 2585 0 1 {name=l183 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2650 2330 0 0 {name=l184 sig_type=std_logic lab=vdump}
-C {lab_pin.sym} 2690 2460 0 1 {name=l185 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 2590 2380 0 0 {name=l186 sig_type=std_logic lab=vbnc}
-C {lab_pin.sym} 2680 2425 0 1 {name=l187 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2650 2590 0 0 {name=l188 sig_type=std_logic lab=ns}
-C {lab_pin.sym} 2590 2540 0 0 {name=l189 sig_type=std_logic lab=sgn_d}
-C {lab_pin.sym} 2680 2585 0 1 {name=l190 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3250 2330 0 0 {name=l191 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 3290 2460 0 1 {name=l192 sig_type=std_logic lab=cpx}
-C {lab_pin.sym} 3190 2380 0 0 {name=l193 sig_type=std_logic lab=sgp_d}
-C {lab_pin.sym} 3280 2335 0 1 {name=l194 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 3250 2590 0 0 {name=l195 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 3190 2540 0 0 {name=l196 sig_type=std_logic lab=sgn_d}
-C {lab_pin.sym} 3280 2585 0 1 {name=l197 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 3700 2330 0 0 {name=l198 sig_type=std_logic lab=cpx}
-C {lab_pin.sym} 3700 2430 0 0 {name=l199 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4150 2330 0 0 {name=l200 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 4190 2460 0 1 {name=l201 sig_type=std_logic lab=cnx}
-C {lab_pin.sym} 4090 2380 0 0 {name=l202 sig_type=std_logic lab=sgp_d}
-C {lab_pin.sym} 4180 2335 0 1 {name=l203 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 4150 2590 0 0 {name=l204 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 4090 2540 0 0 {name=l205 sig_type=std_logic lab=sgn_d}
-C {lab_pin.sym} 4180 2585 0 1 {name=l206 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 4600 2330 0 0 {name=l207 sig_type=std_logic lab=cnx}
-C {lab_pin.sym} 4600 2430 0 0 {name=l208 sig_type=std_logic lab=vss}
-T {Off-path clamps} 130 2800 0 0 0.5 0.5 {weight=bold}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 2950 0 0 {name=Mxpp
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 320 2920 0 0 {name=l901 sig_type=std_logic lab=pp}
-C {lab_pin.sym} 280 2950 0 0 {name=l902 sig_type=std_logic lab=sgp_p}
-C {lab_pin.sym} 320 2980 0 0 {name=l903 sig_type=std_logic lab=vdump}
-C {lab_pin.sym} 320 2950 0 1 {name=l904 sig_type=std_logic lab=vss}
-T {holds an idle pmos path at vdump, so its cascode stops at once} 450 2940 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 3100 0 0 {name=Mxpn
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 320 3070 0 0 {name=l905 sig_type=std_logic lab=pn}
-C {lab_pin.sym} 280 3100 0 0 {name=l906 sig_type=std_logic lab=sgp_n}
-C {lab_pin.sym} 320 3130 0 0 {name=l907 sig_type=std_logic lab=vdump}
-C {lab_pin.sym} 320 3100 0 1 {name=l908 sig_type=std_logic lab=vss}
-T {holds an idle pmos path at vdump, so its cascode stops at once} 450 3090 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 3250 0 0 {name=Mxpd
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 320 3220 0 0 {name=l909 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 280 3250 0 0 {name=l910 sig_type=std_logic lab=sgp_d}
-C {lab_pin.sym} 320 3280 0 0 {name=l911 sig_type=std_logic lab=vdump}
-C {lab_pin.sym} 320 3250 0 1 {name=l912 sig_type=std_logic lab=vss}
-T {holds an idle pmos path at vdump, so its cascode stops at once} 450 3240 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 3400 0 0 {name=Mxnp
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 320 3430 0 0 {name=l913 sig_type=std_logic lab=np}
-C {lab_pin.sym} 280 3400 0 0 {name=l914 sig_type=std_logic lab=sgn_p}
-C {lab_pin.sym} 320 3370 0 0 {name=l915 sig_type=std_logic lab=vdump}
-C {lab_pin.sym} 320 3400 0 1 {name=l916 sig_type=std_logic lab=vdda}
-T {holds an idle nmos path at vdump, so its cascode stops at once} 450 3390 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 3550 0 0 {name=Mxnn
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 320 3580 0 0 {name=l917 sig_type=std_logic lab=nn}
-C {lab_pin.sym} 280 3550 0 0 {name=l918 sig_type=std_logic lab=sgn_n}
-C {lab_pin.sym} 320 3520 0 0 {name=l919 sig_type=std_logic lab=vdump}
-C {lab_pin.sym} 320 3550 0 1 {name=l920 sig_type=std_logic lab=vdda}
-T {holds an idle nmos path at vdump, so its cascode stops at once} 450 3540 0 0 0.2 0.2 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 3700 0 0 {name=Mxnd
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 320 3730 0 0 {name=l921 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 280 3700 0 0 {name=l922 sig_type=std_logic lab=sgn_d}
-C {lab_pin.sym} 320 3670 0 0 {name=l923 sig_type=std_logic lab=vdump}
-C {lab_pin.sym} 320 3700 0 1 {name=l924 sig_type=std_logic lab=vdda}
-T {holds an idle nmos path at vdump, so its cascode stops at once} 450 3690 0 0 0.2 0.2 {layer=8}

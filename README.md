@@ -90,8 +90,8 @@ signed off; `SIGNOFF OPEN` means that everything that failed is on the pending l
 
 | Folder | Holds |
 |---|---|
-| `xschem/` | the leaf cells: slice, dummy strip, cascode bias, reference mirror, global bias, dump bias |
-| `spice/` | `nictri_array.spice` and `nictri.spice`, the levels above the leaves |
+| `xschem/` | the leaf cells: slice control (latches and drivers), slice switches and cascodes, dummy strip, cascode bias, reference mirror, global bias, dump bias |
+| `spice/` | `nictri_slice.spice`, `nictri_array.spice` and `nictri.spice`, the levels above the leaves |
 | `rtl/` | `nictri_decoder.sv` and the script that writes its cell netlist as SPICE |
 | `layout/` | `nictri_array.tcl`, the Magic script that draws the array, and the picture's generator |
 | `benches/` | one ngspice deck for each bench, their shared fixtures and the trimmed-bench runner |
