@@ -94,13 +94,15 @@ proc device_params {spec} {
 }
 
 # Stack a via from metal3 up to TopMetal1
+# Magic writes no cut where a via area only just holds one: the PMOS units' 0.2 um Via3 and Via4
+# and 0.62 um TopVia1 came out with none. The areas here hold a cut wherever the unit lands.
 proc supply_stack {x y} {
-    square via3 $x $y 0.1
-    square m4 $x $y 0.3
-    square via4 $x $y 0.1
-    square m5 $x $y 0.4
-    square via5 $x $y 0.31
-    square m6 $x $y 0.85
+    square via3 $x $y 0.35
+    square m4 $x $y 0.45
+    square via4 $x $y 0.35
+    square m5 $x $y 0.9
+    square via5 $x $y 0.8
+    square m6 $x $y 1.0
 }
 
 # Draw one unit: the kit device plus its metal3 bars
@@ -396,8 +398,134 @@ proc place_ports {ports x0 y0 flip} {
     }
 }
 
+# Band and channel layout
+# The sixteen strips (control cell over switch cell) abut at the strip pitch between the NMOS grid
+# below and the PMOS grid above, with one channel of source tracks on each side. The clock buffers
+# sit in a row over the control cells at the band centre.
+set strip_pitch 25.0
+set channel_pitch 1.0
+set channel_margin 2.0
+set track_wire 0.4
+set bias_gap 4.0
+
+# Find a label's centre in a leaf cell
+proc label_centre {cell name} {
+    # Start from a box far outside the cell, since findlabel leaves the box alone when it fails
+    load $cell
+    select clear
+    box values -9999um -9999um -9999um -9999um
+    findlabel $name
+    lassign [box values] x1 y1 x2 y2
+    if {$x1 eq "" || $x1 <= -9999} {
+        error "$cell has no label $name"
+    }
+    list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
+}
+
+proc cell_box {cell} {
+    load $cell
+    select top cell
+    box values
+}
+
+# Land a metal4 wire on metal3 with via3, and on metal5 with via4
+proc via3_at {x y} {
+    square via3 $x $y 0.35
+    square m3 $x $y 0.45
+    square m4 $x $y 0.45
+}
+
+proc via4_at {x y} {
+    square via4 $x $y 0.35
+    square m4 $x $y 0.45
+    square m5 $x $y 0.45
+}
+
+# Stack a via from a standard cell's metal1 up to metal4
+# The via area stays inside the cell's own metal1, which is too narrow for a full 0.7 um square,
+# so it is stretched along the pin instead.
+proc metal1_via {x y width height} {
+    rect via1 [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+    rect m2 [expr {$x - $width / 2.0 - 0.1}] [expr {$y - 0.35}] [expr {$x + $width / 2.0 + 0.1}] [expr {$y + 0.35}]
+}
+
+proc metal1_stack {x y width height} {
+    metal1_via $x $y $width $height
+    square via2 $x $y 0.35
+    square m3 $x $y 0.45
+    via3_at $x $y
+}
+
+# Stack a via from metal3 up to TopMetal2
+# TopVia2 is a 0.9 um cut with a 0.5 um border at a 1.06 um spacing, so its area is 4 um square.
+proc top_stack {x y} {
+    supply_stack $x $y
+    square m6 $x $y 2.2
+    square via6 $x $y 2.0
+    square m7 $x $y 2.2
+}
+
+proc vertical {type x y1 y2 width} {
+    rect $type [expr {$x - $width / 2.0}] [expr {min($y1, $y2)}] [expr {$x + $width / 2.0}] [expr {max($y1, $y2)}]
+}
+
+proc horizontal {type y x1 x2 width} {
+    rect $type [expr {min($x1, $x2)}] [expr {$y - $width / 2.0}] [expr {max($x1, $x2)}] [expr {$y + $width / 2.0}]
+}
+
+proc port_label {text type x1 y1 x2 y2} {
+    rect $type $x1 $y1 $x2 $y2
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $text c $type
+    select area label
+    port make
+    select clear
+}
+
+# Route each slice's source from its grid pin to its strip through one channel
+# Pins and pads are joined by a metal4 drop from the pin to the slice's track, a metal5 track, and
+# a metal4 drop to the pad. A drop may not pass beside another slice's drop where their spans meet.
+proc route_channel {pins pads base direction} {
+    global channel_pitch channel_margin track_wire
+    set drops {}
+    for {set slice 0} {$slice < 16} {incr slice} {
+        lassign [lindex $pins $slice] pin_x pin_y
+        lassign [lindex $pads $slice] pad_x pad_y
+        set track [expr {$base + $direction * ($channel_margin + $slice * $channel_pitch)}]
+        vertical m4 $pin_x $pin_y $track $track_wire
+        via4_at $pin_x $track
+        horizontal m5 $track $pin_x $pad_x $track_wire
+        via4_at $pad_x $track
+        if {abs($pin_x - $pad_x) < 1.2} {
+            # Fill between a slice's own two via pads where they nearly touch
+            foreach type {m4 m5} {
+                rect $type [expr {min($pin_x, $pad_x) - 0.45}] [expr {$track - 0.45}] \
+                    [expr {max($pin_x, $pad_x) + 0.45}] [expr {$track + 0.45}]
+            }
+        }
+        vertical m4 $pad_x $track $pad_y $track_wire
+        via3_at $pad_x $pad_y
+        lappend drops [list $pin_x $pin_y $track] [list $pad_x $track $pad_y]
+    }
+    for {set i 0} {$i < [llength $drops]} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < [llength $drops]} {incr j} {
+            if {$i / 2 == $j / 2} {
+                continue
+            }
+            lassign [lindex $drops $i] xa a1 a2
+            lassign [lindex $drops $j] xb b1 b2
+            # Each drop ends in a 0.9 um via pad, so spans and widths both count the pads
+            set overlap [expr {min(max($a1, $a2), max($b1, $b2)) - max(min($a1, $a2), min($b1, $b2))}]
+            if {abs($xa - $xb) < 1.2 && $overlap > -1.2} {
+                error "channel drops at x $xa ($a1 to $a2) and $xb ($b1 to $b2) collide"
+            }
+        }
+    }
+    return [expr {$base + $direction * (2 * $channel_margin + 15 * $channel_pitch)}]
+}
+
 proc main {} {
-    global build pmos_unit nmos_unit finger_limit
+    global build pmos_unit nmos_unit finger_limit root
 
     # Check the unit split against the slice devices
     foreach spec [list $pmos_unit $nmos_unit] {
@@ -416,26 +544,238 @@ proc main {} {
     file mkdir $build
     cd $build
     drc off
+    locking disable
 
     set pgrid [draw_grid $pmos_unit]
     set ngrid [draw_grid $nmos_unit]
 
-    # Place the grids with their pin edges facing across a 20 um gap
+    # Read the leaf cells and the kit's buffers
+    global root strip_pitch bias_gap
+    # Load each leaf by its full path, since a search path would also find stale grid cells there
+    foreach cell {nictri_ctrl nictri_switch nictri_casbias} {
+        set path [file join $root build layout $cell.mag]
+        if {![file exists $path]} {
+            error "no $path: draw the leaf cells first"
+        }
+        load [file rootname $path]
+    }
+    set kit [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    gds readonly true
+    gds rescale false
+    gds read [file join $kit ihp-sg13g2 libs.ref sg13g2_stdcell gds sg13g2_stdcell.gds]
+    set switch_low [lindex [cell_box nictri_switch] 1]
+    set ctrl_high [lindex [cell_box nictri_ctrl] 3]
+    set bus {}
+    foreach name {vss vbpc vdda outp vdump outn vbnc ps ns} {
+        dict set bus $name [label_centre nictri_switch $name]
+    }
+    foreach name {vddd vss clk pos neg dmp} {
+        dict set ctrl $name [label_centre nictri_ctrl $name]
+    }
+    foreach name {vdda vss ibnc ibpc vbnc vbpc} {
+        dict set bias $name [label_centre nictri_casbias $name]
+    }
+    set bias_width [lindex [cell_box nictri_casbias] 2]
+    set bias_width [expr {ceil($bias_width)}]
+
+    # Stack the NMOS grid, its channel, the band, the buffer row, the PMOS channel and the PMOS grid
     load nictri_array
-    set gap 20.0
-    set px [expr {-[dict get $pgrid centre_x]}]
     set nx [expr {-[dict get $ngrid centre_x]}]
-    set ny 0.0
-    set py [expr {$gap - [dict get $ngrid edge] - [dict get $pgrid edge]}]
+    set top_n [expr {-[dict get $ngrid edge]}]
+    set band_y [expr {$top_n + 2 * 2.0 + 15 + 1.0 - $switch_low}]
+    set band_x [expr {-8 * $strip_pitch}]
+    set buffer_y [expr {$band_y + $ctrl_high + 1.5}]
+    set channel_p [expr {$buffer_y + 3.78 + 1.0}]
+    set py [expr {$channel_p + 2 * 2.0 + 15 - [dict get $pgrid edge]}]
+    set px [expr {-[dict get $pgrid centre_x]}]
     box values 0 0 0 0
     getcell nictri_pgrid child 0 0 parent [um $px] [um $py]
     box values 0 0 0 0
-    getcell nictri_ngrid v child 0 0 parent [um $nx] [um $ny]
-    place_ports [dict get $pgrid ports] $px $py 0
-    place_ports [dict get $ngrid ports] $nx $ny 1
-    report [format "grid size: pgrid %.2f x %.2f um, ngrid %.2f x %.2f um" \
-        [dict get $pgrid width] [dict get $pgrid height] [dict get $ngrid width] [dict get $ngrid height]]
+    getcell nictri_ngrid v child 0 0 parent [um $nx] 0um
+    # Label the supply and gate ports only, since each source pin now runs to its strip
+    place_ports [lsearch -all -inline -not -regexp [dict get $pgrid ports] {^ps\d}] $px $py 0
+    place_ports [lsearch -all -inline -not -regexp [dict get $ngrid ports] {^ns\d}] $nx 0.0 1
 
+    # Place the strips
+    for {set slice 0} {$slice < 16} {incr slice} {
+        set x [expr {$band_x + $slice * $strip_pitch}]
+        box values 0 0 0 0
+        getcell nictri_switch child 0 0 parent [um $x] [um $band_y]
+        box values 0 0 0 0
+        getcell nictri_ctrl child 0 0 parent [um $x] [um $band_y]
+        foreach name {pos neg dmp} {
+            lassign [dict get $ctrl $name] lx ly
+            set cx [expr {$x + $lx}]
+            set cy [expr {$band_y + $ly}]
+            port_label $name$slice m3 [expr {$cx - 0.4}] [expr {$cy - 0.4}] [expr {$cx + 0.4}] [expr {$cy + 0.4}]
+        }
+    }
+    report [format "band: 16 strips of %.1f um from x %.1f, switch row from y %.2f, control row to y %.2f" \
+        $strip_pitch $band_x [expr {$band_y + $switch_low}] [expr {$band_y + $ctrl_high}]]
+
+    # Route the sources through the two channels
+    # The drops land 0.4 um off the pad centre, which keeps them clear of the grid pins' drops
+    # (strip 7's ns drop beside the NMOS grid's pin 6, strip 9's ps drop beside a PMOS pin).
+    set pins {}
+    set pads {}
+    foreach port [dict get $ngrid ports] {
+        if {[regexp {^ns(\d+)$} [lindex $port 0] -> slice]} {
+            lassign $port text type x1 y1 x2 y2
+            dict set pin_at $slice [list [expr {$nx + ($x1 + $x2) / 2.0}] [expr {-$y1 - 0.2}]]
+        }
+    }
+    lassign [dict get $bus ns] lx ly
+    set lx [expr {$lx - 0.4}]
+    for {set slice 0} {$slice < 16} {incr slice} {
+        lappend pins [dict get $pin_at $slice]
+        lappend pads [list [expr {$band_x + $slice * $strip_pitch + $lx}] [expr {$band_y + $ly}]]
+    }
+    route_channel $pins $pads $top_n 1
+    set pins {}
+    set pads {}
+    foreach port [dict get $pgrid ports] {
+        if {[regexp {^ps(\d+)$} [lindex $port 0] -> slice]} {
+            lassign $port text type x1 y1 x2 y2
+            dict set pin_at $slice [list [expr {$px + ($x1 + $x2) / 2.0}] [expr {$py + $y1 + 0.2}]]
+        }
+    }
+    lassign [dict get $bus ps] lx ly
+    set lx [expr {$lx + 0.4}]
+    for {set slice 0} {$slice < 16} {incr slice} {
+        lappend pins [dict get $pin_at $slice]
+        lappend pads [list [expr {$band_x + $slice * $strip_pitch + $lx}] [expr {$band_y + $ly}]]
+    }
+    route_channel $pins $pads $channel_p 1
+
+    # Label the band's outputs and supplies at its west end
+    foreach name {outp outn vdump} {
+        set y [expr {$band_y + [lindex [dict get $bus $name] 1]}]
+        port_label $name m3 [expr {$band_x + 0.5}] [expr {$y - 0.5}] [expr {$band_x + 1.5}] [expr {$y + 0.5}]
+    }
+    set y [expr {$band_y + [lindex [dict get $ctrl vddd] 1]}]
+    port_label vddd m3 [expr {$band_x + 0.5}] [expr {$y - 0.4}] [expr {$band_x + 1.5}] [expr {$y + 0.4}]
+
+    # Join the control and switch rows' vss to the NMOS grid's centre trunk
+    set trunk [dict get $ngrid trunk]
+    set low [expr {$band_y + [lindex [dict get $bus vss] 1]}]
+    set high [expr {$band_y + [lindex [dict get $ctrl vss] 1]}]
+    top_stack 0.0 $low
+    top_stack 0.0 $high
+    rect m4 -0.3 $low 0.3 $high
+    rect m5 -0.4 $low 0.4 $high
+    rect m6 -2.2 [expr {$low - 2.2}] 2.2 [expr {$high + 2.2}]
+    rect m7 [expr {-$trunk / 2.0}] [expr {$top_n - 2.0}] [expr {$trunk / 2.0}] [expr {$high + 1.0}]
+
+    # Join the switch row's vdda bus to the PMOS grid's outer trunks
+    # The centre trunk stays on the grid, because the vss trunk rises under it.
+    set trunk [dict get $pgrid trunk]
+    set y [expr {$band_y + [lindex [dict get $bus vdda] 1]}]
+    foreach x [list [lindex [dict get $pgrid trunk_x] 0] [lindex [dict get $pgrid trunk_x] 2]] {
+        set x [expr {$px + $x}]
+        top_stack $x $y
+        rect m7 [expr {$x - $trunk / 2.0}] [expr {$y - 1.0}] [expr {$x + $trunk / 2.0}] [expr {$py + [dict get $pgrid edge] + 2.0}]
+    }
+
+    # Drive the clock rail from the two buffers over the band centre
+    set buffer_x 5.0
+    box values 0 0 0 0
+    getcell sg13g2_buf_16 child 0 0 parent [um $buffer_x] [um $buffer_y]
+    box values 0 0 0 0
+    getcell sg13g2_buf_4 child 0 0 parent [um [expr {$buffer_x + 12.0}]] [um $buffer_y]
+    load nictri_array
+    set y [expr {$buffer_y + 1.685}]
+    metal1_via [expr {$buffer_x + 10.85}] $y 0.8 0.3
+    metal1_via [expr {$buffer_x + 12.66}] $y 0.6 0.3
+    horizontal m2 $y [expr {$buffer_x + 10.85}] [expr {$buffer_x + 12.66}] 0.3
+    metal1_via [expr {$buffer_x + 14.925}] $y 0.4 0.4
+    port_label clk m2 [expr {$buffer_x + 14.8}] [expr {$y - 0.15}] [expr {$buffer_x + 16.84}] [expr {$y + 0.15}]
+    set rail [expr {$band_y + [lindex [dict get $ctrl clk] 1]}]
+    metal1_stack [expr {$buffer_x + 6.0}] [expr {$buffer_y + 1.9}] 0.24 0.8
+    vertical m4 [expr {$buffer_x + 6.0}] [expr {$buffer_y + 1.9}] $rail 0.4
+    via3_at [expr {$buffer_x + 6.0}] $rail
+    # The supplies land on the control cell's upper vddd and vss rails, 12.5 and 24.1 um above
+    # the labelled ones.
+    set rail [expr {$band_y + [lindex [dict get $ctrl vddd] 1] + 12.5}]
+    metal1_stack [expr {$buffer_x + 9.0}] [expr {$buffer_y + 3.78}] 0.8 0.3
+    vertical m4 [expr {$buffer_x + 9.0}] [expr {$buffer_y + 3.78}] $rail 0.4
+    via3_at [expr {$buffer_x + 9.0}] $rail
+    set rail [expr {$band_y + [lindex [dict get $ctrl vss] 1] + 24.1}]
+    metal1_stack [expr {$buffer_x + 3.5}] $buffer_y 0.8 0.3
+    vertical m4 [expr {$buffer_x + 3.5}] $buffer_y $rail 0.4
+    via3_at [expr {$buffer_x + 3.5}] $rail
+
+    # Place the cascode bias slices at both ends, the east one mirrored
+    set bias_y [expr {$band_y + [lindex [dict get $bus vbpc] 1] - [lindex [dict get $bias vbpc] 1]}]
+    foreach side {west east} sign {1 -1} {
+        if {$side eq "west"} {
+            set bias_x [expr {$band_x - $bias_gap - $bias_width}]
+            box values 0 0 0 0
+            getcell nictri_casbias child 0 0 parent [um $bias_x] [um $bias_y]
+            set edge $band_x
+        } else {
+            set bias_x [expr {-$band_x + $bias_gap + $bias_width}]
+            box values 0 0 0 0
+            getcell nictri_casbias h child 0 0 parent [um $bias_x] [um $bias_y]
+            set edge [expr {-$band_x}]
+        }
+        load nictri_array
+        set at {}
+        foreach name {vdda vss ibnc ibpc vbnc vbpc} {
+            lassign [dict get $bias $name] lx ly
+            dict set at $name [list [expr {$bias_x + $sign * $lx}] [expr {$bias_y + $ly}]]
+        }
+
+        # vbpc straight across, vbnc down a metal4 jog, vdda over the cell on metal4
+        lassign [dict get $at vbpc] x y
+        horizontal m3 $y $x $edge 1.0
+        lassign [dict get $at vbnc] x y
+        set jog [expr {$edge - $sign * 1.2}]
+        set bus_y [expr {$band_y + [lindex [dict get $bus vbnc] 1]}]
+        horizontal m3 $y $x $jog 1.0
+        via3_at $jog $y
+        vertical m4 $jog $y $bus_y 0.4
+        via3_at $jog $bus_y
+        horizontal m3 $bus_y $jog $edge 1.0
+        lassign [dict get $at vdda] x y
+        set jog [expr {$edge - $sign * 2.8}]
+        set bus_y [expr {$band_y + [lindex [dict get $bus vdda] 1]}]
+        via3_at $x $y
+        horizontal m4 $y $x $jog 0.6
+        vertical m4 $jog $y $bus_y 0.4
+        via3_at $jog $bus_y
+        horizontal m3 $bus_y $jog $edge 1.0
+
+        # vss around the cell's outer side to the NMOS grid's outer trunk
+        lassign [dict get $at vss] x y
+        set outer [expr {$bias_x - $sign * 0.6}]
+        set low [expr {$top_n + 1.0}]
+        # The stack sits on the trunk's outer half, clear of the source channel's first track.
+        set trunk_x [expr {$nx + [lindex [dict get $ngrid trunk_x] [expr {$side eq "west" ? 0 : 2}]]}]
+        set stack_x [expr {$trunk_x - $sign * 4.0}]
+        horizontal m3 $y $x $outer 1.0
+        vertical m3 $outer $y $low 1.0
+        horizontal m3 $low $outer $stack_x 1.0
+        top_stack $stack_x $low
+        set trunk [dict get $ngrid trunk]
+        rect m7 [expr {$trunk_x - $trunk / 2.0}] [expr {$top_n - 2.0}] [expr {$trunk_x + $trunk / 2.0}] [expr {$low + 1.0}]
+
+        # ibnc and ibpc under the NMOS grid to the other end
+        set bottom [expr {$top_n - [dict get $ngrid height]}]
+        foreach name {ibnc ibpc} offset {2.0 3.5} {
+            lassign [dict get $at $name] x y
+            set drop [expr {$bias_x - $sign * $offset}]
+            set under [expr {$bottom - $offset}]
+            via3_at $x $y
+            horizontal m4 $y $x $drop 0.6
+            vertical m4 $drop $y $under 0.4
+            via4_at $drop $under
+            horizontal m5 $under $drop 0.0 0.4
+            if {$side eq "west"} {
+                port_label $name m4 [expr {$drop - 0.3}] [expr {$y - 0.3}] [expr {$drop + 0.3}] [expr {$y + 0.3}]
+            }
+        }
+    }
+    report [format "bias slices: %.1f um wide, from y %.2f" $bias_width $bias_y]
     # Write the layout
     select top cell
     report "array bbox: [box values]"

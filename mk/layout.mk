@@ -13,7 +13,47 @@ LAYOUT_DRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 LAYOUT_DRC_DIR := $(LAYOUT_BUILD)/drc
 LAYOUT_PNG := doc/plots/nictri_array.png
 
-.PHONY: array-layout array-drc array-png
+.PHONY: array-layout array-drc array-png leaf-layouts leaf-drc
+
+# Drawn leaf cells
+# Each leaf is drawn by its own script into build/layout, where signoff/nictri_array.toml reads it.
+LEAF_CELLS := nictri_ctrl nictri_switch nictri_casbias
+LEAF_GDS := $(LEAF_CELLS:%=build/layout/%.gds)
+
+all: leaf-layouts $(LAYOUT_GDS) build/spice/nictri_array_lvs.spice
+
+# Write the array's schematic for the match
+# The slice level goes in with it, and the estimated wire loads come out, since the drawn wires
+# stand in for them.
+build/spice/nictri_array_lvs.spice: spice/nictri_slice.spice spice/nictri_array.spice
+	@mkdir -p $(dir $@)
+	@{ echo "* nictri_array for the layout match, written by mk/layout.mk from spice/"; \
+		cat spice/nictri_slice.spice; grep -v ' cparasitic ' spice/nictri_array.spice; } > $@
+	@grep -q '^.subckt nictri_array ' $@ || { rm -f $@; echo "no nictri_array in $@"; exit 1; }
+
+leaf-layouts: $(LEAF_GDS)
+
+# Draw one leaf cell
+# Magic exits 0 when it never reaches the script, so the GDS is checked as well.
+$(LEAF_GDS): build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@ build/layout/$*.mag
+	@echo "magic: $<"
+	@NICTRI_LAYOUT_DIR=build/layout $(MAGIC) -dnull -noconsole -rcfile $(LAYOUT_MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1; \
+		status=$$?; if [ $$status -ne 0 ]; then tail -n 20 build/layout/$*.log; echo "magic failed on $< (exit $$status)"; exit 1; fi
+	@test -s $@ || { tail -n 20 build/layout/$*.log; echo "magic wrote no $@"; rm -f $@; exit 1; }
+
+# Run the kit's KLayout deck on each leaf cell, one thread, density left out
+leaf-drc: $(LEAF_GDS)
+	@for cell in $(LEAF_CELLS); do \
+		rm -rf build/layout/drc_$$cell; \
+		$(KLAYOUT_PYTHON) $(LAYOUT_DRC) --path=build/layout/$$cell.gds --topcell=$$cell --run_dir=build/layout/drc_$$cell \
+			--mp=1 --density_thr=1 --no_density > build/layout/drc_$$cell.log 2>&1; status=$$?; \
+		report=$$(ls build/layout/drc_$$cell/*.lyrdb 2>/dev/null | head -n 1); \
+		if [ -z "$$report" ]; then tail -n 20 build/layout/drc_$$cell.log; echo "no DRC report for $$cell"; exit 1; fi; \
+		errors=$$(grep -o '<item>' $$report | wc -l); echo "$$cell: drc errors = $$errors"; \
+		if [ $$status -ne 0 ] || [ $$errors -ne 0 ]; then echo "$$cell DRC failed (exit $$status)"; exit 1; fi; \
+	done
 
 # Draw the array and report the rail drop
 # Magic exits 0 when it never reaches the script, so the outputs are checked as well.
@@ -33,7 +73,7 @@ endef
 array-layout:
 	$(LAYOUT_RUN)
 
-$(LAYOUT_GDS): layout/nictri_array.tcl
+$(LAYOUT_GDS): layout/nictri_array.tcl $(LEAF_GDS)
 	$(LAYOUT_RUN)
 
 # Run the kit's KLayout deck on one thread

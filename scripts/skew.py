@@ -63,8 +63,9 @@ def measure(args):
 
     if transitions < 2:
         raise InputError(f"{transitions} switching events found, at least 2 are needed")
+    # Round to 1 fs, so identical slices read 0 rather than rounding noise
     return [
-        ("skew_ps", worst * 1e12),
+        ("skew_ps", round(worst * 1e12, 3)),
         ("switching_events", transitions),
     ]
 
