@@ -27,6 +27,7 @@ sim: setup all
 # Every row at every corner
 signoff: setup all
 	signoff run signoff/nictri.toml
+	signoff run signoff/nictri_array.toml
 
 # Datasheet plots from the last sign-off run
 .PHONY: plots plot-setup

@@ -448,7 +448,7 @@ Run time of the revised section's DC sweeps
 
 The code sweep of the INL bench was taken apart on the sample deck that the INL bench wrote for the
 revised section at tt (commit 98d11b4, schematic netlists, first mismatch sample, trim code 6), run
-by hand outside the project with ngspice's ``rusage``. Iterations are Newton iterations.
+outside the project with ngspice's ``rusage``. Iterations are Newton iterations.
 
 * Device evaluation is the cost. On codes -16 to -14, 18.9 s of analysis held 17.9 s of matrix
   load (the PSP models) and 0.75 s of factoring and solving. Each of the 16 slices has 154
@@ -650,9 +650,10 @@ Each unit's drain rises on Metal3 to one Metal2 track a row, which runs to its s
 line at the grid edge, and each slice has one Metal4 pin (ps0 to ps15, ns0 to ns15). The gate lines
 are Metal3 a row, fed from a Metal2 spine. Each row has a TopMetal1 supply rail, fed by three
 TopMetal2 trunks (west dummies, centre, east dummies) that run to both grid edges. A flat Magic
-extraction of the two grids, read by hand, gives every ps net 14 fingers and 210 um of PMOS with
-gate vbp and the other terminal on vdda, and every ns net 20 fingers and 200 um of NMOS on vbn and
-vss, as in the schematic; every dummy finger has all its terminals on its rail. This is not LVS.
+extraction of the two grids, read net by net, gives every ps net 14 fingers and 210 um of PMOS with
+gate vbp, and every ns net 20 fingers and 200 um of NMOS on vbn and vss, as in the schematic. That
+reading took the PMOS source bars for vdda; they were open, which the match found later (next
+section).
 
 The strap widths were set with the rail_drop row: the network that the script writes, solved by
 ``scripts/rail_drop.py`` with the maximum sheet resistances of the SG13G2 process specification
@@ -666,13 +667,96 @@ KLayout deck finds no error on the two grids (``make array-drc``, one thread, 21
 chip-level density rules, which fail because no fill is drawn (Metal1 7%, Metal2 7%, Metal3 25%,
 Metal4 and Metal5 under 1%, TopMetal2 8%). Antenna rules were not run.
 
-Not drawn yet: the slice strips (switches, cascodes, latch, drivers, dump capacitors), the bias
-slices, the clock spine and the output buses, so there is no LVS, extraction or analog
-configuration. A first drawing used four PMOS units of 5 fingers of 10.5 um, which did not match the
-schematic. The schematic was tried with 20 fingers of 10.5 um: the narrower fingers raised the
-untrimmed full scale at tt from 2.437 to 2.468 mA and moved the trim code from 6 to 5 (8 to 7 at
-ss_hot; trim bench, schematic netlists), and the 80 INL samples of the sign-off run of commit
-65d36f7 already used codes 2 to 13, so the units follow the schematic instead.
+A first drawing used four PMOS units of 5 fingers of 10.5 um, which did not match the schematic. The
+schematic was tried with 20 fingers of 10.5 um: the narrower fingers raised the untrimmed full
+scale at tt from 2.437 to 2.468 mA and moved the trim code from 6 to 5 (8 to 7 at ss_hot; trim
+bench, schematic netlists), and the 80 INL samples of the sign-off run of commit 65d36f7 already
+used codes 2 to 13, so the units follow the schematic instead.
+
+Array drawn and matched
+-----------------------
+
+The slice is split into two leaf cells so that each can be drawn and matched on its own:
+``nictri_ctrl`` holds the latches and switch drivers (54 devices) and ``nictri_switch`` the
+switches, cascodes, clamps and dump capacitors (24 devices). ``spice/nictri_slice.spice`` joins
+them with the two current sources, which are drawn in the grids. Each leaf has its own Magic script
+in ``layout/``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Drawing
+   * - nictri_ctrl
+     - 25 x 28.8 um
+     - four tiers of NMOS and PMOS rows with tap rows, vddd, vss and clk on full-width Metal3
+       rails, the six driver outputs as Metal2 stubs into the switch cell below
+   * - nictri_switch
+     - 25 x 76.85 um
+     - the outp and outn paths as mirror-image columns about the strip centre, the vdump path on
+       the centre line, each PMOS cascode as two halves of four 12 um fingers, the buses (vbpc,
+       vdda, outp, vdump, outn, vbnc) on full-width Metal3
+   * - nictri_casbias
+     - 106 x 56 um
+     - the sink replica as two rows of 12 fingers, the two 50 x 50 um MIM capacitors over the
+       transistors
+
+``layout/nictri_array.tcl`` places the sixteen strips (control cell over switch cell) at a 25 um
+pitch between the NMOS grid below and the PMOS grid above, so the buses and rails join by
+abutment. Each slice's source runs from its grid pin to its strip's pad through a channel of
+Metal5 tracks, one a slice, with Metal4 drops; the script checks that no two drops pass within a
+via pad of each other. The two kit buffers sit over the control row at the band centre and drive the
+clock rail at its centre. The bias slices sit at both ends, with vbpc straight onto its bus, vbnc
+and vdda down short Metal4 jogs, vss round the cell's outer side to the NMOS grid's outer trunk,
+and ibnc and ibpc joined under the NMOS grid. vdda reaches the switch row from the PMOS grid's two
+outer trunks and vss reaches the switch and control rows from the NMOS grid's centre trunk. The
+array is 625.9 x 414.1 um (259,173 um2).
+
+``signoff/nictri_array.toml`` runs the kit's KLayout deck and the match on the control, switch, bias
+and array cells, and one row on the array alone, switching_skew. Its run on the committed scripts
+(22 December 2026, 5.6 minutes) ended in ``SIGNOFF PASS``: zero DRC errors apart from the density
+rules, which need chip-level fill and are not run, and a unique match for every drawn cell. The
+dummy strips at the band's ends are not drawn; their devices have every terminal on one rail, so the
+match drops them from the schematic.
+
+**Design failure: the PMOS sources were open.** The first match of the array failed with every
+PMOS source and its well on a net of their own. Magic had written no cut for the PMOS units'
+0.2 um Via3 and Via4 and their 0.62 um TopVia1, because each via area only just held one cut and
+the units landed where no cut fitted. The source bars of the PMOS grid were therefore joined to
+nothing but their guard rings. The NMOS units' Via3 and Via4 happened to fit; their TopVia1 was
+not counted before the fix, and the match could not have told, because the NMOS sources also reach
+vss through their guard rings and the substrate. The reading of a flat extraction
+recorded in the previous section did not show it, and the rail_drop model, which leaves
+the vias out, could not. **Fix:** every supply stack now has via areas that hold a cut wherever they
+land (0.7 um for Via3 and Via4, 1.6 um for TopVia1, 4 um for TopVia2), and the match guards it in
+CI.
+
+switching_skew is measured by ``benches/skew.sp``, the array alone with its bias from the slice's own
+devices and the controls of every slice toggling between -1 and +1: the largest spread of the
+sixteen slices' sgp_p and sgn_n crossings after a falling clock edge (``scripts/skew.py``). On the
+extracted array it is 4.82 ps at tt, 8.34 ps at ss_hot and 4.05 ps at ff_hot against 10 ps
+(signoff run of signoff/nictri_array.toml above). Slices 8 and 11 are the latest at tt, up to 4.8
+ps behind the earliest. On the schematic the slices are identical and the spread is 0.
+
+**Open: the control cell's wiring is slow.** On the extracted array the switch gates cross 430 to
+440 ps later after the falling clock edge than on the schematic (skew bench at tt: sgn_n 617
+against 181 ps, sgp_p 650 against 220 ps). A deck of the control cell alone (tt, the drivers
+loaded with 30 and 15 fF) finds the cause: 582 ps to sgn_n extracted, 212 ps on the schematic and
+173 ps for the extracted cell without its 182 wiring capacitors. Its nets run on long Metal3 tracks
+across the cell, which put 6.1 fF between clkb and clkd, 5.3 fF on clk and 4.1 fF between lp_q and
+ln_q against gates of a few tenths of a fF. Settling, function and vdump would carry that delay, so
+the control cell must be drawn with short local wiring before those benches move to the extracted
+array.
+
+The benches of ``signoff/nictri.toml`` still simulate the schematic array with its estimated wire
+loads. The extracted array has every finger and every dummy finger as a device of its own (2,875
+devices), and the trim search at tt took 52 s on it against 24 s on the schematic (the trim bench's
+deck with the extracted array in place of the schematic one, run outside the project). It
+trimmed to code 5 with an untrimmed full scale of 2.4602 mA, against code 6 and 2.4374 mA on the
+schematic, and 2.3882 mA after trim. At that cost the 80 INL samples do not fit CI, so merging each
+unit's fingers and dropping the shorted dummies from the simulated netlist comes first. No
+resistance extraction has been run.
 
 INL against the stretch row
 ---------------------------

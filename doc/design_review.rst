@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was read against the specification by reviewers who had no part in it. Each finding below
-is a case that they worked through by hand, with the fix that the design carries and the test or
+is a case that was worked through step by step, with the fix that the design carries and the test or
 run that covers it. The second part holds the cases of a later reading of the plan, the third the
 review of the section revision, and the last a reading of the revised section itself.
 

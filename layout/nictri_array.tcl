@@ -693,13 +693,11 @@ proc main {} {
     metal1_stack [expr {$buffer_x + 6.0}] [expr {$buffer_y + 1.9}] 0.24 0.8
     vertical m4 [expr {$buffer_x + 6.0}] [expr {$buffer_y + 1.9}] $rail 0.4
     via3_at [expr {$buffer_x + 6.0}] $rail
-    # The supplies land on the control cell's upper vddd and vss rails, 12.5 and 24.1 um above
-    # the labelled ones.
-    set rail [expr {$band_y + [lindex [dict get $ctrl vddd] 1] + 12.5}]
+    set rail [expr {$band_y + [lindex [dict get $ctrl vddd] 1]}]
     metal1_stack [expr {$buffer_x + 9.0}] [expr {$buffer_y + 3.78}] 0.8 0.3
     vertical m4 [expr {$buffer_x + 9.0}] [expr {$buffer_y + 3.78}] $rail 0.4
     via3_at [expr {$buffer_x + 9.0}] $rail
-    set rail [expr {$band_y + [lindex [dict get $ctrl vss] 1] + 24.1}]
+    set rail [expr {$band_y + [lindex [dict get $ctrl vss] 1]}]
     metal1_stack [expr {$buffer_x + 3.5}] $buffer_y 0.8 0.3
     vertical m4 [expr {$buffer_x + 3.5}] $buffer_y $rail 0.4
     via3_at [expr {$buffer_x + 3.5}] $rail
