@@ -734,20 +734,46 @@ CI.
 
 switching_skew is measured by ``benches/skew.sp``, the array alone with its bias from the slice's own
 devices and the controls of every slice toggling between -1 and +1: the largest spread of the
-sixteen slices' sgp_p and sgn_n crossings after a falling clock edge (``scripts/skew.py``). On the
-extracted array it is 4.82 ps at tt, 8.34 ps at ss_hot and 4.05 ps at ff_hot against 10 ps
-(signoff run of signoff/nictri_array.toml above). Slices 8 and 11 are the latest at tt, up to 4.8
-ps behind the earliest. On the schematic the slices are identical and the spread is 0.
+sixteen slices' sgp_p and sgn_n crossings after a falling clock edge (``scripts/skew.py``). With the
+first drawing of the control cell it was 4.82 ps at tt, 8.34 ps at ss_hot and 4.05 ps at ff_hot
+against 10 ps on the extracted array. On the schematic the slices are identical and the spread is 0.
 
-**Open: the control cell's wiring is slow.** On the extracted array the switch gates cross 430 to
-440 ps later after the falling clock edge than on the schematic (skew bench at tt: sgn_n 617
-against 181 ps, sgp_p 650 against 220 ps). A deck of the control cell alone (tt, the drivers
-loaded with 30 and 15 fF) finds the cause: 582 ps to sgn_n extracted, 212 ps on the schematic and
-173 ps for the extracted cell without its 182 wiring capacitors. Its nets run on long Metal3 tracks
-across the cell, which put 6.1 fF between clkb and clkd, 5.3 fF on clk and 4.1 fF between lp_q and
-ln_q against gates of a few tenths of a fF. Settling, function and vdump would carry that delay, so
-the control cell must be drawn with short local wiring before those benches move to the extracted
-array.
+**Design failure: the control cell's wiring was slow.** On the extracted array with the first
+drawing of the control cell, the switch gates crossed 430 to 440 ps later after the falling clock
+edge than on the schematic (skew bench at tt: sgn_n 617 against 181 ps, sgp_p 650 against 220 ps).
+A deck of the control cell alone (tt, the drivers loaded with 30 and 15 fF) found the cause: 582 ps
+to sgn_n extracted, 212 ps on the schematic and 173 ps for the extracted cell without its 182
+wiring capacitors. Its nets ran on long Metal3 tracks across the cell, which put 6.1 fF between
+clkb and clkd, 5.3 fF on clk and 4.1 fF between lp_q and ln_q against gates of a few tenths of a
+fF. **Fix:** the cell was drawn again with the same devices: the latches, select gates and clock
+inverters reordered along the cell so that each net's landings lie closer together, a net's
+feed-throughs between tiers on one column, tracks that overlap in x at least 0.7 um apart, and the
+two clocks on the outer tracks of the latch channel with the latch nodes between them. The total wiring capacitance of the busiest nets fell from 14.9 to 6.9 fF
+(clkd), 13.7 to 9.6 fF (clkb), 12.9 to 5.9 fF (lp_q) and 11.9 to 8.2 fF (ln_q), read from the
+extracted netlists of the two drawings. In a deck of one slice with the schematic switch cell as
+the drivers' load (tt, 50 ps clock edges, run outside the project), sgn_n crosses 375 ps after the
+falling edge with the new drawing, 465 ps with the first and 233 ps on the schematic; without its
+wiring capacitors the new drawing gives 198 ps, so what is left is wiring, not diffusion.
+
+**Design failure: the clock buffers' drops made one slice late.** The first run of the skew bench
+with the new control cell gave 7.99 ps at tt and 15.43 ps at ss_hot. Slice 8 was the late one, by
+15 ps on the slow rising edge of sgp_p at ss_hot (1936 against 1921 ps): the three Metal4 drops
+from the clock buffers to the clk, vddd and vss rails cross the control cell of that strip alone,
+and added 0.12 to 0.2 fF to its clkb, clkd, lp_q and ln_q (extracted netlist, slice 8 against
+slice 9). The new cell's tracks lie under those drops where the first cell's did not. **Fix:**
+every other strip gets the same three Metal4 lines over its control cell, each a stub on its own
+rail, so that every slice sees the same wiring. The spread at ss_hot fell to 7.42 ps. What remains
+is the TopMetal2 trunks that cross the switch row of slices 8 (the vss centre trunk) and 11 (the
+east vdda trunk), 5 to 7 ps on the slow edge at ss_hot.
+
+The sign-off run of ``signoff/nictri_array.toml`` on the redrawn control cell and the stubs
+(22 December 2026, 4.4 minutes) ended in ``SIGNOFF PASS``: zero DRC errors, a unique match for
+every drawn cell, and switching_skew on the extracted array 4.43 ps at tt, 7.42 ps at ss_hot and
+3.86 ps at ff_hot. In the same bench at tt the first crossings after the edge at which every slice
+goes from -1 to +1 are 424 ps for sgn_n and 479 ps for sgp_p on the extracted array, against 181
+and 220 ps on the schematic (``signoff sim ... skew --schematic``); the rest of the gap is the
+control cell's remaining wiring and the clock spine's. Settling, function and vdump are not run on
+the extracted array yet (below).
 
 The benches of ``signoff/nictri.toml`` still simulate the schematic array with its estimated wire
 loads. The extracted array has every finger and every dummy finger as a device of its own (2,875
@@ -755,8 +781,42 @@ devices), and the trim search at tt took 52 s on it against 24 s on the schemati
 deck with the extracted array in place of the schematic one, run outside the project). It
 trimmed to code 5 with an untrimmed full scale of 2.4602 mA, against code 6 and 2.4374 mA on the
 schematic, and 2.3882 mA after trim. At that cost the 80 INL samples do not fit CI, so merging each
-unit's fingers and dropping the shorted dummies from the simulated netlist comes first. No
-resistance extraction has been run.
+unit's fingers and dropping the shorted dummies from the simulated netlist comes first.
+
+Magic's extraction in the sign-off is capacitance only. ``make array-rc`` runs the INL bench at tt
+without mismatch on the drawn array twice (``layout/nictri_array_inl.toml``, the bias cells on their
+schematics): once extracted with capacitance only, and once with wire resistance as well. On the
+redrawn control cell, before the clock stubs were added (which carry no DC current), the two runs
+gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extraction
+     - Untrimmed full scale
+     - Trim code
+     - Trimmed full scale
+     - INL
+     - Worst code
+     - Run time
+   * - capacitance
+     - 2.4602 mA
+     - 5
+     - 2.3882 mA
+     - 0.176 LSB
+     - -7
+     - 3.2 min
+   * - capacitance and resistance
+     - 2.4823 mA
+     - 5
+     - 2.4106 mA
+     - 0.260 LSB
+     - +11
+     - 18.2 min
+
+The wire resistance moves the INL by 0.084 LSB and the full scale by 0.9% before trim, and the
+trim still lands inside the row at the same code. The run times are those of the whole command,
+extraction included. The cause of the higher full scale was not traced. The resistance run cannot be part of CI at 18 minutes a sample.
 
 INL against the stretch row
 ---------------------------

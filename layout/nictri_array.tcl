@@ -702,6 +702,22 @@ proc main {} {
     vertical m4 [expr {$buffer_x + 3.5}] $buffer_y $rail 0.4
     via3_at [expr {$buffer_x + 3.5}] $rail
 
+    # Give every other strip the same three drops over its control cell, each a stub on its own rail
+    # The buffers' drops cross the tracks of the control cell under them, which otherwise gives that
+    # one slice its own wiring capacitance and its own delay.
+    for {set slice 0} {$slice < 16} {incr slice} {
+        if {$slice == 8} {
+            continue
+        }
+        set shift [expr {($slice - 8) * $strip_pitch}]
+        foreach offset {6.0 9.0 3.5} name {clk vddd vss} {
+            set x [expr {$buffer_x + $offset + $shift}]
+            set rail [expr {$band_y + [lindex [dict get $ctrl $name] 1]}]
+            vertical m4 $x $buffer_y $rail 0.4
+            via3_at $x $rail
+        }
+    }
+
     # Place the cascode bias slices at both ends, the east one mirrored
     set bias_y [expr {$band_y + [lindex [dict get $bus vbpc] 1] - [lindex [dict get $bias vbpc] 1]}]
     foreach side {west east} sign {1 -1} {

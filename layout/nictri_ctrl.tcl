@@ -37,33 +37,36 @@ set wells {{5.1 9.5} {17.6 22.0}}
 # Where each net meets its track, rail or pad, tier by tier
 set targets {
     drivers {plus t1.plus minus t1.minus dmpb t1.dmpb lp_q t1.lp_q ln_q t1.ln_q dn t1.dn}
-    select {plus t1.plus minus t1.minus lp_q t2.lp_q ln_q t2.ln_q dn t2.dn act t2.act ld_q t2.ld_q}
+    select {plus t1.plus minus t1.minus lp_q t2.lp_q ln_q t2.ln_q dn t2.dn act t2.act ld_q t4.ld_q}
     latches {clkb t3.clkb clkd t3.clkd lp_x t3.lp_x ln_x t3.ln_x lp_q t3.lp_q ln_q t3.ln_q
         pos pos neg neg}
     clocks {clk clk clkb t4.clkb clkd t4.clkd ld_x t4.ld_x ld_q t4.ld_q dmp dmp}
 }
+
+# Track heights
+# Tracks that overlap in x sit at least 0.7 um apart, and the two clocks take the outer tracks
+# of the latch channel with the latch nodes between them, to keep the coupling on the clocks low.
 set levels [dict create \
-    t1.plus 3.55 t1.minus 3.55 t1.dmpb 3.55 t1.lp_q 4.0 t1.ln_q 4.45 t1.dn 4.9 \
-    t2.lp_q 9.7 t2.ln_q 10.15 t2.dn 10.6 t2.act 11.05 t2.ld_q 11.5 \
-    t3.clkb 15.6 t3.clkd 16.05 t3.lp_x 16.5 t3.ln_x 16.5 t3.lp_q 16.95 t3.ln_q 17.4 \
-    t4.clkb 22.2 t4.clkd 22.65 t4.ld_x 23.1 t4.ld_q 23.55 \
+    t1.plus 4.9 t1.minus 4.2 t1.ln_q 4.2 t1.lp_q 4.2 t1.dmpb 4.2 t1.dn 3.5 \
+    t2.ln_q 9.7 t2.lp_q 10.5 t2.act 10.5 t2.dn 11.3 \
+    t3.clkb 15.5 t3.lp_x 16.2 t3.ln_x 16.2 t3.lp_q 16.9 t3.ln_q 16.9 t3.clkd 17.6 \
+    t4.clkd 22.2 t4.ld_x 22.9 t4.clkb 23.6 t4.ld_q 23.6 \
     clk $clk_y pos $pad_y neg $pad_y dmp $pad_y]
 
 # Vertical lines that carry a net from one tier's track to another's
 set feedthroughs {
-    t1.lp_q t2.lp_q 9.7
-    t1.ln_q t2.ln_q 10.3
-    t1.dn t2.dn 10.9
-    t2.lp_q t3.lp_q 16.0
-    t2.ln_q t3.ln_q 16.6
-    t2.ld_q t4.ld_q 17.2
-    t3.clkb t4.clkb 17.8
-    t3.clkd t4.clkd 18.4
+    t1.lp_q t2.lp_q 14.0
+    t2.lp_q t3.lp_q 14.0
+    t1.ln_q t2.ln_q 7.15
+    t2.ln_q t3.ln_q 7.15
+    t1.dn t2.dn 19.4
+    t3.clkb t4.clkb 9.7
+    t3.clkd t4.clkd 11.31
 }
 
 # Switch driver outputs and control inputs
 set stubs {sgp_p 3.0 sgp_n 6.0 sgp_d 9.0 sgn_p 12.0 sgn_n 15.0 sgn_d 18.0}
-set inputs {pos 2.9 neg 9.7 dmp 11.0}
+set inputs {pos 10.25 neg 3.4 dmp 14.0}
 
 # Nets joined on metal1 between neighbouring diffusions
 set bars {o1 a1 lp_f1 lp_f2 ln_f1 ln_f2 ld_f1 ld_f2}
@@ -79,15 +82,15 @@ set columns {
     drivers 12.0 {0.15 0.25 sgn_p vss ln_q L} {1.0 0.13 sgn_p vddd ln_q L}
     drivers 15.0 {0.15 0.25 sgn_n vss lp_q L} {1.0 0.13 sgn_n vddd lp_q L}
     drivers 18.0 {0.15 0.25 sgn_d vss dmpb L} {1.0 0.13 sgn_d vddd dmpb L}
-    drivers 19.8 {0.3 0.13 dmpb vss dn L} {0.6 0.13 dmpb vddd dn L}
-    select 4.6 {0.3 0.13 plus vss lp_q L} {0.6 0.13 plus vddd lp_q L}
-    select 7.6 {0.3 0.13 minus vss ln_q L} {0.6 0.13 minus vddd ln_q L}
-    select 12.0 {0.3 0.13 act o1 lp_q L} {0.3 0.13 act vddd lp_q L}
-    select 13.1 {0.3 0.13 o1 vss ln_q R} {0.3 0.13 act vddd ln_q R}
-    select 19.0 {0.3 0.13 dn a1 ld_q L} {0.3 0.13 dn vddd ld_q L}
-    select 20.1 {0.3 0.13 a1 vss act R} {0.3 0.13 dn vddd act R}
-    clocks 4.2 {0.5 0.13 clkb vss clk L} {1.0 0.13 clkb vddd clk L}
-    clocks 6.2 {0.5 0.13 clkd vss clkb L} {1.0 0.13 clkd vddd clkb L}
+    drivers 19.95 {0.3 0.13 dmpb vss dn L} {0.6 0.13 dmpb vddd dn L}
+    select 6.09 {0.3 0.13 vss minus ln_q R} {0.6 0.13 vddd minus ln_q R}
+    select 12.94 {0.3 0.13 vss plus lp_q R} {0.6 0.13 vddd plus lp_q R}
+    select 15.1 {0.3 0.13 act o1 lp_q L} {0.3 0.13 act vddd lp_q L}
+    select 16.2 {0.3 0.13 o1 vss ln_q R} {0.3 0.13 act vddd ln_q R}
+    select 18.3 {0.3 0.13 dn a1 ld_q L} {0.3 0.13 dn vddd ld_q L}
+    select 19.4 {0.3 0.13 a1 vss act R} {0.3 0.13 dn vddd act R}
+    clocks 9.7 {0.5 0.13 clkb vss clk L} {1.0 0.13 clkb vddd clk L}
+    clocks 11.31 {0.5 0.13 clkd vss clkb L} {1.0 0.13 clkd vddd clkb L}
 }
 
 # Add one latch: transmission gate, clocked keeper, keeper data device and latch inverter
@@ -103,9 +106,9 @@ proc latch {tier prefix input x} {
         $tier $x3 [list 0.15 0.13 ${prefix}_f1 vss ${prefix}_q R] [list 0.15 0.13 ${prefix}_f2 vddd ${prefix}_q R] \
         $tier $x2 [list 0.3 0.13 ${prefix}_q vss ${prefix}_x R] [list 0.6 0.13 ${prefix}_q vddd ${prefix}_x R]
 }
-latch latches lp pos 2.9
-latch latches ln neg 9.7
-latch clocks ld dmp 11.0
+latch latches ln neg 3.4
+latch latches lp pos 10.25
+latch clocks ld dmp 14.0
 
 proc report {text} {
     puts "layout: $text"
@@ -327,12 +330,19 @@ proc main {} {
     }
 
     # Draw the channel tracks
+    # A track whose landings sit close together is stretched to 0.8 um to meet the metal3 area rule.
     set tracks 0
     dict for {key xs} $landings {
         if {![string match t* $key]} continue
         set y [dict get $levels $key]
-        rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {$y - 0.1}] \
-            [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$y + 0.1}]
+        set low [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+        set high [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
+        set short [expr {0.8 - ($high - $low)}]
+        if {$short > 0} {
+            set low [expr {$low - $short / 2.0}]
+            set high [expr {$high + $short / 2.0}]
+        }
+        rect m3 $low [expr {$y - 0.1}] $high [expr {$y + 0.1}]
         incr tracks
     }
     report "drew $tracks tracks and [expr {[llength $feedthroughs] / 3}] feedthroughs"

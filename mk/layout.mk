@@ -104,3 +104,16 @@ array-png: $(LAYOUT_GDS) layout/plot_layout.py
 	@test -s $(LAYOUT_PNG) || { echo "no $(LAYOUT_PNG)"; exit 1; }
 	@size=$$(stat -c %s $(LAYOUT_PNG)); echo "$(LAYOUT_PNG): $$size bytes"; \
 		if [ $$size -ge 204800 ]; then echo "$(LAYOUT_PNG) is over 200 kB"; exit 1; fi
+
+# INL at tt on the drawn array, with capacitance only and with resistance as well, outside CI
+# Magic's resistance extraction of the whole array takes a few minutes and the INL run on it
+# several more, so the comparison is a target of its own. Both runs are the nominal sample.
+ARRAY_INL_RC := build/layout/nictri_array_inl_rc.toml
+.PHONY: array-rc
+array-rc: all
+	@mkdir -p $(dir $(ARRAY_INL_RC))
+	@{ echo "# Written by mk/layout.mk from layout/nictri_array_inl.toml, with resistance extraction on the array"; \
+		sed 's|^schematic = "build/spice/nictri_array_lvs.spice"$$|&\nparasitics = "rc"|' layout/nictri_array_inl.toml; } > $(ARRAY_INL_RC)
+	@grep -q '^parasitics = "rc"' $(ARRAY_INL_RC) || { echo "no parasitics line in $(ARRAY_INL_RC)"; exit 1; }
+	signoff sim layout/nictri_array_inl.toml inl --corner tt --samples 0
+	signoff sim $(ARRAY_INL_RC) inl --corner tt --samples 0

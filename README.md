@@ -78,10 +78,13 @@ Run the tests of the measurement code, the bench runner, the trim search and the
 passive ranges that the locked corners leave out (outside CI), and `make plots RUN=...` draws the
 datasheet plots, installing matplotlib first when it is missing.
 
-`make array-layout` draws the array's current-source grids with Magic into `build/layout` and
-prints the rail drop, `make array-drc` runs the kit's KLayout rules on them (one thread; the
-chip-level density rules are printed, not gated, since no fill is drawn), and `make array-png`
-writes `doc/plots/nictri_array.png`. Only the grids are drawn so far.
+`make all` draws the leaf cells (slice control, slice switches, cascode bias) and the array with
+Magic into `build/layout` and prints the rail drop; `make array-drc` runs the kit's KLayout rules
+on the array (one thread; the chip-level density rules are printed, not gated, since no fill is
+drawn), `make leaf-drc` on each leaf, and `make array-png` writes `doc/plots/nictri_array.png`.
+`signoff run signoff/nictri_array.toml` matches the drawn cells against their schematics and runs
+switching_skew on the extracted array. `make array-rc` runs the INL at tt on the extracted array
+twice, with capacitance only and with wire resistance as well (outside CI, several minutes).
 
 `make signoff` runs every row at every corner, as CI does. Only a last line of `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
@@ -93,9 +96,9 @@ signed off; `SIGNOFF OPEN` means that everything that failed is on the pending l
 | `xschem/` | the leaf cells: slice control (latches and drivers), slice switches and cascodes, dummy strip, cascode bias, reference mirror, global bias, dump bias |
 | `spice/` | `nictri_slice.spice`, `nictri_array.spice` and `nictri.spice`, the levels above the leaves |
 | `rtl/` | `nictri_decoder.sv` and the script that writes its cell netlist as SPICE |
-| `layout/` | `nictri_array.tcl`, the Magic script that draws the array, and the picture's generator |
+| `layout/` | one Magic script for each drawn cell (`nictri_ctrl.tcl`, `nictri_switch.tcl`, `nictri_casbias.tcl`, `nictri_array.tcl`), the picture's generator, and the configuration of the INL run on the drawn array |
 | `benches/` | one ngspice deck for each bench, their shared fixtures and the trimmed-bench runner |
-| `scripts/` | the measurement code (linearity, settling, capacitance, power, impedance, swap) |
+| `scripts/` | the measurement code (linearity, settling, capacitance, power, impedance, swap, skew, rail drop) |
 | `tests/` | tests of all of the above; `tests/faults/` holds the planted faults |
-| `signoff/` | `nictri.toml`, the copy of the locked limits, and `pending` |
+| `signoff/` | `nictri.toml` (the circuit's rows), `nictri_array.toml` (the drawn cells and the array's own row), the copy of the locked limits, and `pending` |
 | `doc/` | datasheet, design review and design notes |
