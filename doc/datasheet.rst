@@ -133,11 +133,12 @@ corner and sample, and every trimmed bench prints the chosen ``trim_code`` and `
 Characteristics
 ---------------
 
-The table comes from the sign-off run of ``.ci/run`` on a clean clone of commit e816054, started
-at 17:41 UTC on 22 December 2026 on 8 cores, which ended in ``SIGNOFF OPEN``. Every simulated
-figure is from the schematic netlists; rail_drop is computed from the straps of the drawn
-current-source grids, the only part of the layout drawn so far. Rows that are missed or not
-built are listed with their reasons in ``signoff/pending``.
+The table comes from the sign-off run of ``.ci/run`` on a clean clone of commit 5f21cd2, started
+at 22:57 UTC on 22 December 2026 on 8 cores, which ended in ``SIGNOFF OPEN`` for the circuit's rows
+and ``SIGNOFF PASS`` for the drawn array. Every figure but two is simulated on the schematic
+netlists, with the array's estimated wire loads. rail_drop is computed from the drawn straps, and
+switching_skew is simulated on the extracted array. Rows that are missed or not built are listed
+with their reasons in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -150,17 +151,17 @@ built are listed with their reasons in ``signoff/pending``.
    * - full_scale
      - min 2.376, max 2.424
      - 2.39
-     - 4 runs, 2.39 to 2.406
+     - 4 runs, 2.39 (tt) to 2.406 (ff_hot)
      - mA
    * - inl
      - max 2
-     - 1.843
-     - 80 runs, 0.2707 to 1.843
+     - 1.556
+     - 80 runs, 0.2716 to 1.556 (ss_hot)
      - LSB
    * - inl_stretch (stretch, missed)
      - max 1
-     - 1.843
-     - 80 runs, 0.2707 to 1.843
+     - 1.556
+     - 80 runs, 0.2716 to 1.556, 15 above 1
      - LSB
    * - trim_range
      - 2 to 13
@@ -232,3 +233,8 @@ built are listed with their reasons in ``signoff/pending``.
      - 0.01038
      - drawn straps, no corner bears on it
      - mV
+   * - switching_skew (extracted array)
+     - max 10
+     - 7.423
+     - 3 runs, 3.863 (ff_hot) to 7.423 (ss_hot)
+     - ps
