@@ -859,3 +859,92 @@ each NMOS sink, and the grids grow by the same factor. The other route is calibr
 of each slice's current (for example 3 bits of 0.1%), set once against one reference slice at
 test or start-up, removes the random part without the area, at the cost of a comparator, the
 per-slice trim devices and a calibration sequence. Neither was built.
+
+Decoder place and route
+-----------------------
+
+The decoder is placed and routed by the stock OpenROAD flow of the kit (ORFS, platform
+ihp-sg13g2). ``make flow`` runs ``flow/run_flow.sh build/flow``, and the ``flow`` bench of
+``signoff/nictri.toml`` runs the same script into its own folder. The script runs the flow stages
+one at a time on one thread, then times the routed design (``6_final.odb`` with the flow's extracted
+``6_final.spef``) in one OpenROAD session for each Liberty corner, with a derate of 0.95 early and
+1.05 late. It prints the figures as ``name = number`` and exits non-zero when a stage fails, a
+report is missing or a slack cannot be read. The flow's log is ``flow.log`` in the run folder, and
+the reports of each corner are under ``timing/``.
+
+The constraints are in ``flow/nictri_decoder.sdc``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Constraint
+   * - clk
+     - 10 ns period
+   * - code, rst_n
+     - input delay 3 ns max, 0.1 ns min, driven by sg13g2_buf_4
+   * - pos, neg, dmp, ovr
+     - output delay 6 ns max, -0.6 ns min, 20 fF load
+
+The maximum output delay makes the outputs settle 1 ns before the falling edge, while the slice
+latches are open. The minimum output delay keeps them still until 0.6 ns after clk rises at the
+pin: the latches close up to 0.5 ns after that edge (``latch_close`` in the SDC), and 0.1 ns is
+margin. Asserting rst_n clears the outputs through the registers' asynchronous reset, so the path
+from rst_n to the outputs is false. Its release is checked as recovery and removal at the
+synchroniser.
+
+The die is 130 um by 130 um with a core of 90 um by 90 um inside the stock power ring. The settings
+that mattered are in ``flow/config.mk``:
+
+* ``CORNERS = slow fast`` with the kit's own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
+  files, so that hold is repaired at the fast corner and setup at the slow one.
+* The derate is in the SDC as well, so the flow repairs against the same margins that the bench
+  reports. Without it, an earlier run met hold at the slow corner by only 45 ps.
+* ``HOLD_SLACK_MARGIN = 0.1`` ns, ``CTS_CLUSTER_SIZE = 8`` and ``CTS_BUF_DISTANCE = 60`` um for the
+  kit's fanout limit of 8.
+* Routing tracks at 0.48 um in x and 0.42 um in y on Metal1 to Metal5, and a global-routing layer
+  adjustment of 0.3.
+* Fill with sg13g2_fill_1 and sg13g2_fill_2 only.
+
+``make flow`` on commit 8ce6d3a took 1.7 minutes and gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow corner
+     - Fast corner
+   * - setup slack (ns)
+     - 1.709
+     - 3.030
+   * - hold slack (ns)
+     - 0.289
+     - 0.122
+   * - recovery slack (ns)
+     - 6.434
+     - 6.762
+   * - removal slack (ns)
+     - 0.468
+     - 0.184
+
+Detailed routing ended with 0 violations. The routed block has 360 cells with 5,942 um2 of area
+(76% of the core), 105 of them sg13g2_dlygate4sd3_1 hold cells, two on almost every output. The
+outputs change no earlier than 0.811 ns after clk rises at the fast corner and settle by 2.291 ns at
+the slow corner. The worst hold path at the fast corner is the reset synchroniser's second stage.
+
+Note that both corners read the one extraction that the flow makes with the platform's single set
+of extraction rules, and that
+the benches of ``signoff/nictri.toml`` still simulate the unplaced decoder from ``mk/decoder.mk``,
+which has no hold cells. The flow's ``make lvs`` fails as installed and was not used, and the GDS was
+not checked against the kit's DRC rules.
+
+Hold repair stopped at the buffer limit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the derate in the SDC and a hold margin of 0.1 ns, the flow failed after clock tree synthesis
+with ``RSZ-0060 Max buffer count reached``. Before repair 62 endpoints missed hold, the worst by
+0.247 ns (neg[15]), and every output needs about two delay cells to wait for the slice latches.
+``repair_timing`` allows 20% of the design's instances as new buffers by default, and stopped at
+101. **Fix:** ``SKIP_CTS_REPAIR_TIMING = 1``, and ``flow/post_cts.tcl`` (``POST_CTS_TCL``) repairs
+timing with ``-max_buffer_percent 100`` on propagated clocks, then legalises the placement. It
+inserted 105 hold cells, and the repair after global routing found no further violations.
