@@ -859,3 +859,103 @@ each NMOS sink, and the grids grow by the same factor. The other route is calibr
 of each slice's current (for example 3 bits of 0.1%), set once against one reference slice at
 test or start-up, removes the random part without the area, at the cost of a comparator, the
 per-slice trim devices and a calibration sequence. Neither was built.
+
+Real-number model
+-----------------
+
+``model/nictri_model.sv`` models the 16 slices and their load in SystemVerilog reals, for the tone
+and the logic benches that a transistor run cannot carry. Each output is one node held at 600 mV
+through the receiver's 50 ohm. A slice puts its state current on each output (its source current
+into the output it drives, its sink current out of the other, nothing in dump), a conductance to
+``v_ref_v`` and a capacitance. The node obeys C dV/dt = I - g (V - v_ref) - (V - 0.6 V) / 50 ohm,
+where I, g and C are the sums over the slices in their present states. A slice in dump also puts its
+dump capacitor on each output. When it leaves dump, the capacitor keeps the voltage of that
+instant, and when it comes back it shares its charge with the output.
+
+Each slice latches its controls on the falling edge of ``clk`` and switches after its own
+``delay_ps``. The parameter file has one delay for each slice, so every kind of transition of a slice
+uses it. At the switch each output takes the charge q0 + cx (V_from - V_to) of that transition and
+output. V_from and V_to are the voltages of the nodes that the slice's source section leaves and
+joins (outp in +1, outn in -1, vdump in dump). vdump is taken as ``v_ref_v``, because the model does
+not follow it. The charge is conserved across the change of capacitance, so the output voltage jumps
+only by the delivered charge and by the dump capacitor's share.
+
+The outputs are advanced on a fixed 10 ps grid. Between two events the currents are constant, so the
+model uses the exact solution of the node equation, an exponential towards the final value, and
+its exact integral for the charge into the loads. A switch splits the step at its own instant, so
+the delays are not rounded to the grid. The step therefore sets only the grid of the output
+waveforms, 5 or 6 points in the load's time constant of 50 to 60 ps. With the step at 1 ns in a copy
+of the model, the typical file gave the same SFDR to four decimals, in 3 s against 20 s.
+
+Tone bench
+~~~~~~~~~~
+
+``model/tone_tb.sv`` drives the decoder RTL with the codes of ``scripts/tone_codes.py`` (2000
+samples of 15.5 sin(2 pi 45.05 MHz n / 100 MHz) with one level of uniform dither from a fixed seed,
+rounded and clamped to +/-16) and the model with the decoder's outputs. Before the tone it settles
+the model at +16 and at -16 for eight periods each. fs_model_ma is half the difference of the two
+settled periods, and fs_error_pct compares it with ``fs_ma`` of the parameter file.
+
+The bench averages the differential current over each code's own period. That period starts at the
+falling edge that launches the code plus the mean slice delay, so a delay common to every slice
+does not show as error. The ideal level of code c is c x fs_model_ma / 16. This is the endpoint
+gain, and the endpoint offset is left in because it falls in the DC bin, which the measurement
+leaves out. ``scripts/sfdr.py`` reads the record of ideal level and error, checks that the ideal
+levels peak in the tone's bin 901, and divides the tone's amplitude by the largest error bin from
+DC to 50 MHz, DC and bin 901 left out. The record is coherent, so no window is applied.
+
+Run it with ``make model-tone PARAMS=FILE``. The two parameter files in ``tests/cases`` were typed
+for the tests and are not measurements, so the figures below say nothing about the circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter file
+     - fs_model_ma
+     - sfdr_db
+     - Largest spur
+   * - ``model_params_ideal.txt``
+     - 2.4000
+     - 90.3
+     - bin 997, 49.85 MHz
+   * - ``model_params_typical.txt``
+     - 2.3995
+     - 64.4
+     - bin 703, 35.15 MHz (third harmonic)
+
+The ideal file's figure is set by the load. Each step settles with a time constant of 56 ps, so a
+period loses about 0.6% of its step. That is linear, and its share at the tone falls in the tone's
+own bin, but it also filters the dither and the rounding into the other bins. On the typical file the
+third harmonic comes from the transition charges and from the output capacitance that follows the
+code, which makes the lost share of each step depend on the code. With every transition charge set
+to zero the typical file gave 74.3 dB. With the capacitance also made equal in every state and no
+dump capacitor it gave 79.4 dB (both runs with the 1 ns step).
+
+Logic bench
+~~~~~~~~~~~
+
+``python3 benches/logic.py`` runs two Icarus benches and prints their figures. ``tests/logic_tb.sv``
+drives the decoder and the model with ``model_params_ideal.txt`` through all 64 codes upwards and
+downwards, the clamped codes next to one another, 128 pseudo-random codes and two resets asserted
+in the middle of the run, one before and one after the falling edge. After each rising edge it
+compares the decoder's outputs, ``ovr`` included, with the rule that slice k is selected when
+\|code\| > k. 4.5 ns after each falling edge it compares the model's settled current with the level
+of the controls that the slices latched. ``tests/reset_tb.sv`` starts the decoder with clock, reset
+and code all unknown, asserts reset and counts the output bits that are X or Z at any check until
+the first code arrives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row
+     - Clean tree
+     - With ``decoder_magnitude_6bit.patch``
+   * - failures
+     - logic_bench
+     - 0 of 567 checks
+     - 16
+   * - unknown_outputs
+     - logic_reset
+     - 0 of 49 bits
+     - 0

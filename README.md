@@ -28,9 +28,10 @@ an empty HOME, started at 17:41 UTC on 22 December 2026 on 8 cores, which ended 
 after 56 minutes; the run of commit 65d36f7 before it gave the same figures except rail_drop. The
 later commits change documents only. Every simulated figure is from the
 schematic netlists that xschem writes; of the layout only the current-source grids are drawn, and
-rail_drop is computed from their straps. Rows not built yet (sfdr, model_agreement, the logic and
-flow rows) are not in the table; they and every missed row stand in `signoff/pending` with their
-reasons.
+rail_drop is computed from their straps. Rows not built at that commit (sfdr, model_agreement, the
+logic and flow rows) are not in the table. The logic rows have had a bench since then, which gives
+0 failures and 0 unknown outputs (`python3 benches/logic.py`, not yet part of a whole sign-off
+run). The other rows and every missed row stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Worst | Corners and samples | Unit |
 |---|---|---|---|---|
@@ -86,6 +87,11 @@ drawn), `make leaf-drc` on each leaf, and `make array-png` writes `doc/plots/nic
 switching_skew on the extracted array. `make array-rc` runs the INL at tt on the extracted array
 twice, with capacitance only and with wire resistance as well (outside CI, several minutes).
 
+`make model-tone PARAMS=FILE` plays the dithered 45.05 MHz tone through the decoder RTL and the
+real-number model of the slice array with the model parameter file FILE, and prints sfdr_db.
+`python3 benches/logic.py` runs the decoder's self-checking bench around the model and its reset
+test from an unknown start (design notes, Real-number model).
+
 `make signoff` runs every row at every corner, as CI does. Only a last line of `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
@@ -96,9 +102,10 @@ signed off; `SIGNOFF OPEN` means that everything that failed is on the pending l
 | `xschem/` | the leaf cells: slice control (latches and drivers), slice switches and cascodes, dummy strip, cascode bias, reference mirror, global bias, dump bias |
 | `spice/` | `nictri_slice.spice`, `nictri_array.spice` and `nictri.spice`, the levels above the leaves |
 | `rtl/` | `nictri_decoder.sv` and the script that writes its cell netlist as SPICE |
+| `model/` | `nictri_model.sv`, the real-number model of the slices and their load, and the tone testbench |
 | `layout/` | one Magic script for each drawn cell (`nictri_ctrl.tcl`, `nictri_switch.tcl`, `nictri_casbias.tcl`, `nictri_array.tcl`), the picture's generator, and the configuration of the INL run on the drawn array |
-| `benches/` | one ngspice deck for each bench, their shared fixtures and the trimmed-bench runner |
-| `scripts/` | the measurement code (linearity, settling, capacitance, power, impedance, swap, skew, rail drop) |
+| `benches/` | one ngspice deck for each bench, their shared fixtures, the trimmed-bench runner and the logic bench runner |
+| `scripts/` | the measurement code (linearity, settling, capacitance, power, impedance, swap, skew, rail drop, SFDR) and the tone stimulus |
 | `tests/` | tests of all of the above; `tests/faults/` holds the planted faults |
 | `signoff/` | `nictri.toml` (the circuit's rows), `nictri_array.toml` (the drawn cells and the array's own row), the copy of the locked limits, and `pending` |
 | `doc/` | datasheet, design review and design notes |
