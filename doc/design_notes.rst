@@ -859,3 +859,168 @@ each NMOS sink, and the grids grow by the same factor. The other route is calibr
 of each slice's current (for example 3 bits of 0.1%), set once against one reference slice at
 test or start-up, removes the random part without the area, at the cost of a comparator, the
 per-slice trim devices and a calibration sequence. Neither was built.
+
+Model parameters from the transistors
+-------------------------------------
+
+The real-number model reads its figures from ``model_params.txt``, which the model bench
+(``benches/model.py``) writes in its run folder at every corner and mismatch sample. The bench runs
+four ngspice decks one after another, on one thread, through the header and netlists that signoff
+hands it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Circuit
+     - Figures
+     - Run time at tt
+   * - levels.sp
+     - whole macro in the DC fixture, trim search, then the 33 codes
+     - trim_code, fs_ma, each slice's source and sink current
+     - 66.3 s
+   * - slice_ac.sp
+     - one slice with its own bias blocks, each output through 50 ohm at 0.66 V and 0.54 V, then
+       the other way round, AC at 1 kHz and 45 MHz in each state
+     - conductance and capacitance of each state, dump_cap_ff
+     - 4.0 s
+   * - slice_tran.sp
+     - the same slice clocked at 100 MHz through dump, +1, -1, dump, -1, +1, dump at both voltage
+       pairs
+     - q0 and cx of the 12 transitions
+     - 18.5 s
+   * - array_tran.sp
+     - whole macro clocked at 100 MHz, every slice from -1 to +1 and back
+     - slice delays
+     - 25.1 s
+
+The whole bench took 114 s at tt (1 minute 55 seconds under ``signoff sim`` with ``-j 1``), and 118
+to 137 s at ss_hot without mismatch and with two samples. The locked rows run it 36 times (8
+samples at 4 corners and 4 plain runs), about 80 CPU-minutes, and the levels deck is 55 to 65% of
+each run because its code steps fall back to gmin stepping (see above).
+
+Each record is measured as follows.
+
+* **Slice currents.** Code k to k + 1 turns slice k from dump to +1, so the step in I_P is its
+  source current and the step in -I_N its sink current. The steps from code -k to -k - 1 give the
+  same for -1, and the file holds the mean of both sides. The sides differ by 0.05 nA at tt without
+  mismatch and by up to 0.21 uA in the ss_hot samples. Note that the steps are read at the fixture's
+  output voltages (each output through 50 ohm to 600 mV), so they already hold the output
+  conductance's share at those voltages. A model that adds g (V - 0.6) on top counts that share twice,
+  about 0.9 uA at full scale at tt.
+* **States.** The admittance is Y = -I / V at the output node, g is its real part at 1 kHz and
+  C = Im(Y) / (2 pi f) at 45 MHz. A straight line through the two voltages gives the figure at
+  0.6 V. The array's output bus load (150 fF on each output in the schematic array) is not part of
+  the slice figures.
+* **Transitions.** q is the charge delivered into the output from the falling clk edge to 0.1 ns
+  before the next edge, less the charge of an ideal step at the current's 50% crossing. The timing
+  of the step is the delay's job, so q holds only what an ideal step would not carry. q = q0 + cx
+  (v_from - v_to) is fitted over the two voltage pairs. v_to is the output's voltage, and v_from is
+  the voltage of the node that the arriving section comes from: the other output for a change
+  between +1 and -1, and vdump for any other change.
+* **Delays.** Each delay runs from the falling clk edge at the macro's pin to the 50% crossing of
+  the summed output current I_P - I_N, averaged over the -1 to +1 and +1 to -1 edges. Each slice is
+  offset by the mean crossing of its switch gates (sgp_p, sgn_n) less the mean over all slices,
+  because the slices' currents cannot be told apart on the shared outputs. The schematic array,
+  which signoff/nictri.toml simulates, gives every slice the same delay. Mismatch spreads them by
+  19 to 32 ps at tt and 33 to 60 ps at ss_hot.
+* **Dump capacitor.** The kit's cap_cmim of the size that nictri_switch gives its dump capacitors
+  is measured alone at 45 MHz.
+
+The parameters at tt without mismatch, from the schematic netlists, are below (model bench run by
+``signoff sim signoff/nictri.toml model --corner tt --samples 0 -j 1``, with ``--params-only``
+added to the bench's command). The whole file is kept as ``tests/cases/model_params_tt.txt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - trim_code
+     - 6
+   * - fs_ma
+     - 2.38953 mA
+   * - slice source current
+     - 74.514 to 74.538 uA (mean 74.528)
+   * - slice sink current
+     - 74.795 to 74.858 uA (mean 74.818)
+   * - slice delay
+     - 742.3 ps, every slice
+   * - dump_cap_ff
+     - 6.32 fF
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - g_outp (uS)
+     - g_outn (uS)
+     - C_outp (fF)
+     - C_outn (fF)
+   * - +1
+     - 0.959
+     - 0.887
+     - 86.7
+     - 94.3
+   * - -1
+     - 0.887
+     - 0.959
+     - 94.3
+     - 86.7
+   * - dump
+     - 0.773
+     - 0.773
+     - 88.1
+     - 88.1
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - q0 outp (fC)
+     - cx outp (fF)
+     - q0 outn (fC)
+     - cx outn (fF)
+   * - +1 to -1
+     - 35.53
+     - 2.34
+     - -14.62
+     - 0.64
+   * - -1 to +1
+     - -14.80
+     - 0.68
+     - 35.76
+     - 2.30
+   * - +1 to dump
+     - 23.10
+     - -2.18
+     - -7.40
+     - -3.96
+   * - -1 to dump
+     - -7.41
+     - -3.96
+     - 23.05
+     - -2.24
+   * - dump to +1
+     - -1.58
+     - 1.09
+     - 6.27
+     - 1.18
+   * - dump to -1
+     - 6.08
+     - 1.35
+     - -1.67
+     - 0.73
+
+The large q0 of a change between +1 and -1 is the slow tail of the current step at the output that
+the source leaves and the sink arrives at, the same tail that the settling row misses. The cx
+values come from two voltage pairs only. A trial of the slice deck at tt with a largest time step of
+20 ps in place of 10 ps moved them by up to 0.7 fF, so read them to about that accuracy.
+
+After writing the file, the bench runs the model. It needs ``model/nictri_model.sv``,
+``model/tone_tb.sv`` and ``scripts/sfdr.py``, and until they exist it stops with "model not built",
+so the sfdr and model_agreement rows stay pending. The bench compiles the model and its tone bench
+with Icarus (``iverilog -g2012``), runs ``vvp`` with ``+params=`` and the file's path in the run
+folder, and passes ``tone.txt`` and the transistors' full scale (``--fs-ma``) to
+``scripts/sfdr.py``, which is expected to print sfdr_db and fs_error_pct. That interface is what the
+bench expects; the model side is not written yet.
