@@ -29,7 +29,8 @@ CONTROLS = {"plus": (1, 0, 0), "minus": (0, 1, 0), "dump": (0, 0, 1)}
 SLICE_SEQUENCE = ["dump", "plus", "minus", "dump", "minus", "plus", "dump"]
 G_FREQ = 1e3
 C_FREQ = 45e6
-MODEL_FILES = ["model/nictri_model.sv", "model/tone_tb.sv", "scripts/sfdr.py"]
+MODEL_FILES = ["rtl/nictri_decoder.sv", "model/nictri_model.sv", "model/tone_tb.sv", "scripts/tone_codes.py", "scripts/sfdr.py"]
+TONE_SEED = 1
 DC_OPTIONS = "option reltol=1e-5 rshunt=1e9 klu"
 TRAN_OPTIONS = ".options klu method=gear reltol=1e-4 rshunt=1e9"
 
@@ -283,24 +284,34 @@ def dump_cap(path):
 
 # Model step
 
-def run_model(folder, params_path, fs_ma, root=ROOT):
+def run_model(folder, params_path, root=ROOT):
     missing = [name for name in MODEL_FILES if not (root / name).is_file()]
     if missing:
         raise BenchError(f"model not built: {', '.join(missing)} missing")
+    decoder, model, bench, codes, sfdr = (str(root / name) for name in MODEL_FILES)
 
-    # compile the model and its tone bench, run the tone, and judge its spectrum
+    # Write the tone, run it through the decoder and the model, and judge its spectrum
     steps = [
-        ["iverilog", "-g2012", "-o", "tone.vvp", str(root / MODEL_FILES[0]), str(root / MODEL_FILES[1])],
-        ["vvp", "-n", "tone.vvp", f"+params={params_path}"],
-        [sys.executable, str(root / MODEL_FILES[2]), "tone.txt", "--fs-ma", f"{fs_ma:.7g}"],
+        [sys.executable, codes, "tone_codes.txt", "--seed", str(TONE_SEED)],
+        ["iverilog", "-g2012", "-s", "tone_tb", "-o", "tone.vvp", decoder, model, bench],
+        ["vvp", "-n", "tone.vvp", f"+params={params_path}", "+codes=tone_codes.txt", "+record=tone.txt"],
+        [sys.executable, sfdr, "tone.txt"],
     ]
     for command in steps:
-        print(f"running {Path(command[0]).name}", flush=True)
+        print(f"running {Path(command[0]).name} {Path(command[1]).name}", flush=True)
         done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-        if command[0] == sys.executable:
-            print(done.stdout, end="")
+        print(done.stdout, end="", flush=True)
         if done.returncode:
-            raise BenchError(f"{' '.join(command[:2])}: {done.stderr.strip() or f'exit code {done.returncode}'}")
+            raise BenchError(f"{Path(command[0]).name} {Path(command[1]).name}: "
+                             f"{done.stderr.strip() or f'exit code {done.returncode}'}")
+
+        # Check the model's own figures
+        if command[0] == "vvp":
+            for name in ("fs_model_ma", "fs_error_pct", "control_faults"):
+                if len(re.findall(rf"(?m)^{name} = \S+$", done.stdout)) != 1:
+                    raise BenchError(f"the tone bench printed no single '{name} = ' line")
+            if figure(done.stdout, "control_faults") != 0:
+                raise BenchError("the model latched controls that were not one state")
 
 
 # Main
@@ -391,7 +402,7 @@ def main():
             print(f"{name} = {value:d}" if isinstance(value, int) else f"{name} = {value:.6g}")
 
         if not args.params_only:
-            run_model(folder, params_path, params["fs_ma"])
+            run_model(folder, params_path)
     except BenchError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -884,12 +884,23 @@ The constraints are in ``flow/nictri_decoder.sdc``:
    * - code, rst_n
      - input delay 3 ns max, 0.1 ns min, driven by sg13g2_buf_4
    * - pos, neg, dmp, ovr
-     - output delay 6 ns max, -0.6 ns min, 20 fF load
+     - output delay 6 ns max, -0.65 ns min, 20 fF load
 
 The maximum output delay makes the outputs settle 1 ns before the falling edge, while the slice
-latches are open. The minimum output delay keeps them still until 0.6 ns after clk rises at the
-pin: the latches close up to 0.5 ns after that edge (``latch_close`` in the SDC), and 0.1 ns is
-margin. Asserting rst_n clears the outputs through the registers' asynchronous reset, so the path
+latches are open. The minimum output delay keeps them still until 0.65 ns after clk rises at the
+pin: the latches close up to 0.55 ns after that edge (``latch_close`` in the SDC), and 0.1 ns is
+margin.
+
+The budget of 0.55 ns is held by the project row latch_close of ``signoff/nictri_array.toml``. Its
+bench (``benches/latch.sp``, the array alone as in the skew bench, measured by
+``scripts/latch.py``) times, after each rising edge at the clk pin, the later of each slice's clkb
+falling and clkd rising through mid-supply, which closes the latch's transmission gate. On the
+extracted array (``signoff sim signoff/nictri_array.toml latch``) the latest slice closes 318 ps
+after the edge at tt, 510 ps at ss_hot and 227 ps at ff_hot. ss_cold is not a corner of that
+configuration; an earlier form of the deck, which saved slices 0, 8 and 15 only, run at ss_cold
+through a copy of the configuration outside the project, gave 510 ps there too. The first budget of 0.5 ns, set before the measurement, was 10 ps short at the slow
+corners, so it was raised to 0.55 ns. With it the flow gave the same figures as below, because the
+outputs already changed 0.811 ns after the edge at the fast corner. Asserting rst_n clears the outputs through the registers' asynchronous reset, so the path
 from rst_n to the outputs is false. Its release is checked as recovery and removal at the
 synchroniser.
 
@@ -964,9 +975,9 @@ instant, and when it comes back it shares its charge with the output.
 Each slice latches its controls on the falling edge of ``clk`` and switches after its own
 ``delay_ps``. The parameter file has one delay for each slice, so every kind of transition of a slice
 uses it. At the switch each output takes the charge q0 + cx (V_from - V_to) of that transition and
-output. V_from and V_to are the voltages of the nodes that the slice's source section leaves and
-joins (outp in +1, outn in -1, vdump in dump). vdump is taken as ``v_ref_v``, because the model does
-not follow it. The charge is conserved across the change of capacitance, so the output voltage jumps
+output. V_to is the output's own voltage, and V_from that of the node its arriving section comes
+from: the other output for a change between +1 and -1, and vdump for any change into or out of
+dump. vdump is taken as ``v_ref_v``, because the model does not follow it. The charge is conserved across the change of capacitance, so the output voltage jumps
 only by the delivered charge and by the dump capacitor's share.
 
 The outputs are advanced on a fixed 10 ps grid. Between two events the currents are constant, so the
@@ -1009,7 +1020,7 @@ for the tests and are not measurements, so the figures below say nothing about t
      - bin 997, 49.85 MHz
    * - ``model_params_typical.txt``
      - 2.3995
-     - 64.4
+     - 64.3
      - bin 703, 35.15 MHz (third harmonic)
 
 The ideal file's figure is set by the load. Each step settles with a time constant of 56 ps, so a
@@ -1206,10 +1217,54 @@ the source leaves and the sink arrives at, the same tail that the settling row m
 values come from two voltage pairs only. A trial of the slice deck at tt with a largest time step of
 20 ps in place of 10 ps moved them by up to 0.7 fF, so read them to about that accuracy.
 
-After writing the file, the bench runs the model. It needs ``model/nictri_model.sv``,
-``model/tone_tb.sv`` and ``scripts/sfdr.py``, and until they exist it stops with "model not built",
-so the sfdr and model_agreement rows stay pending. The bench compiles the model and its tone bench
-with Icarus (``iverilog -g2012``), runs ``vvp`` with ``+params=`` and the file's path in the run
-folder, and passes ``tone.txt`` and the transistors' full scale (``--fs-ma``) to
-``scripts/sfdr.py``, which is expected to print sfdr_db and fs_error_pct. That interface is what the
-bench expects; the model side is not written yet.
+After writing the file, the bench writes the tone's codes (seed 1), compiles the decoder RTL, the
+model and its tone bench with Icarus, plays the tone on the file and prints fs_model_ma and
+fs_error_pct (the model's full scale against fs_ma, the transistors' at the same corner, sample and
+trim code), then sfdr_db from ``scripts/sfdr.py``. The model adds g (V - 0.6) to the slice currents
+as they are read, so the conductance's share is counted twice, as noted above. That is not corrected
+yet.
+
+First figures of the model bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/nictri.toml model --samples 0 -j 4`` ran the bench at the four corners without
+mismatch, and ``signoff sim signoff/nictri.toml model --corner tt`` at tt with the eight mismatch
+samples of the sfdr row. The parameters come from the schematic netlists, so every slice has the
+same delay without mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - trim_code
+     - fs_error_pct
+     - sfdr_db
+     - Largest spur
+   * - tt
+     - 6
+     - -0.074
+     - 61.60
+     - 35.15 MHz
+   * - ss_cold
+     - 11
+     - -0.088
+     - 59.29
+     - 9.9 MHz
+   * - ss_hot
+     - 8
+     - -0.188
+     - 61.47
+     - 35.15 MHz
+   * - ff_hot
+     - 4
+     - -0.064
+     - 59.44
+     - 35.15 MHz
+
+The eight tt samples gave 57.79 to 66.98 dB, three of them under 60 dB. model_agreement is met at
+every corner. sfdr is missed at ss_cold and ff_hot without mismatch and in three tt samples, and no
+attempt has been made on it yet. The largest spur is the third harmonic of the tone at 35.15 MHz at
+three corners. The transition charges are the largest dynamic term in the file, up to 36 fC for a
+change between +1 and -1, which the parameter notes above read as the slow tail of the current step
+that the settling row also misses. A section that settles in time is therefore the first candidate
+for this row as well.

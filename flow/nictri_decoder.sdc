@@ -10,7 +10,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # Slice latch budget
-set latch_close 0.5 ;# latest close of the slice latches after clk rises at the pin, drawn array at every corner
+set latch_close 0.55 ;# latest close of the slice latches after clk rises at the pin, held by the array's latch_close row
 set latch_margin 0.1
 
 # Drivers and loads

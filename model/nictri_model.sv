@@ -346,26 +346,25 @@ module nictri_model #(
   endtask
 
   // Switch one slice and deliver its transition charge
-  // V_from and V_to are the nodes that the slice's source section leaves and
-  // joins, vdump standing at v_ref, and each output takes q0 + cx (V_from - V_to).
-  function automatic real source_node(input int which);
-    if (which == PLUS) return v_out[OUTP];
-    if (which == MINUS) return v_out[OUTN];
-    return v_ref;
+  // Each output takes q0 + cx (V_from - V_to), where V_to is that output's voltage and V_from is the
+  // voltage of the node its arriving section comes from: the other output for a change between +1
+  // and -1, vdump (at v_ref, since the model does not follow it) for any change into or out of dump.
+  function automatic real arriving_from(input int previous, input int next, input int o);
+    if (previous == DUMP || next == DUMP) return v_ref;
+    return v_out[1 - o];
   endfunction
 
   task automatic switch_slice(input int k, input int next);
     int  previous;
-    real v_from, v_to, charge [2];
+    real charge [2];
     advance();
     previous = state[k];
     if (next == previous) return;
     transitions++;
 
-    v_from = source_node(previous);
-    v_to = source_node(next);
     for (int o = 0; o < 2; o++) begin
-      charge[o] = q0_transition[previous][next][o] + cx_transition[previous][next][o] * (v_from - v_to);
+      charge[o] = q0_transition[previous][next][o]
+                + cx_transition[previous][next][o] * (arriving_from(previous, next, o) - v_out[o]);
       if (previous == DUMP) v_dump_cap[k][o] = v_out[o];
     end
 

@@ -1,6 +1,7 @@
 # Tests of the model parameter measurements
 
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -290,7 +291,17 @@ def test_state_drives_move_between_clock_edges():
 def test_missing_model_fails(tmp_path):
     print("the model step without the model must fail")
     with pytest.raises(model.BenchError, match="model not built"):
-        model.run_model(tmp_path, tmp_path / "model_params.txt", 2.4, root=tmp_path)
+        model.run_model(tmp_path, tmp_path / "model_params.txt", root=tmp_path)
+
+
+def test_model_step_runs_the_tone(tmp_path, capsys):
+    print("the model step plays the tone on a measured parameter file and prints its figures")
+    model.run_model(tmp_path, ROOT / "tests" / "cases" / "model_params_tt.txt")
+    printed = capsys.readouterr().out
+    for name in ("fs_model_ma", "fs_error_pct", "sfdr_db"):
+        assert len(re.findall(rf"(?m)^{name} = \S+$", printed)) == 1, name
+    assert abs(float(re.search(r"(?m)^fs_error_pct = (\S+)$", printed).group(1))) < 2
+    assert (tmp_path / "tone.txt").is_file()
 
 
 def test_bench_outside_signoff_fails():

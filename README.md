@@ -65,7 +65,9 @@ failures and their fixes are in `doc/design_notes.rst`, the review of the plan i
 
 The project needs the tools of this machine kind on the PATH: ngspice, xschem, Magic, KLayout's
 Python module, Icarus Verilog, Yosys, Python 3 with NumPy, and `signoff`, the project's sign-off command, with the IHP SG13G2 kit
-under `$PDK_ROOT`. Python's pytest is installed by the make targets when it is missing.
+under `$PDK_ROOT`. Python's pytest is installed by the make targets when it is missing. The decoder's flow
+bench also needs OpenROAD and the stock OpenROAD flow scripts under `$FLOW_HOME` (default
+`/opt/orfs/flow`).
 
 Run the whole circuit at the typical corner, decoder included:
 
@@ -84,13 +86,17 @@ Magic into `build/layout` and prints the rail drop; `make array-drc` runs the ki
 on the array (one thread; the chip-level density rules are printed, not gated, since no fill is
 drawn), `make leaf-drc` on each leaf, and `make array-png` writes `doc/plots/nictri_array.png`.
 `signoff run signoff/nictri_array.toml` matches the drawn cells against their schematics and runs
-switching_skew on the extracted array. `make array-rc` runs the INL at tt on the extracted array
+switching_skew and latch_close on the extracted array. `make array-rc` runs the INL at tt on the extracted array
 twice, with capacitance only and with wire resistance as well (outside CI, several minutes).
 
 `make model-tone PARAMS=FILE` plays the dithered 45.05 MHz tone through the decoder RTL and the
 real-number model of the slice array with the model parameter file FILE, and prints sfdr_db.
 `python3 benches/logic.py` runs the decoder's self-checking bench around the model and its reset
-test from an unknown start (design notes, Real-number model).
+test from an unknown start (design notes, Real-number model). The model bench of
+`signoff/nictri.toml` (`benches/model.py`) measures the model's parameters on the transistors at its
+corner and sample, then plays the tone on them. `make flow` runs the kit's stock OpenROAD flow on
+the decoder into `build/flow` and prints its routing violations and slack at the slow and fast
+corners.
 
 `make signoff` runs every row at every corner, as CI does. Only a last line of `SIGNOFF PASS` is
 signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
@@ -104,8 +110,9 @@ signed off; `SIGNOFF OPEN` means that everything that failed is on the pending l
 | `rtl/` | `nictri_decoder.sv` and the script that writes its cell netlist as SPICE |
 | `model/` | `nictri_model.sv`, the real-number model of the slices and their load, and the tone testbench |
 | `layout/` | one Magic script for each drawn cell (`nictri_ctrl.tcl`, `nictri_switch.tcl`, `nictri_casbias.tcl`, `nictri_array.tcl`), the picture's generator, and the configuration of the INL run on the drawn array |
-| `benches/` | one ngspice deck for each bench, their shared fixtures, the trimmed-bench runner and the logic bench runner |
-| `scripts/` | the measurement code (linearity, settling, capacitance, power, impedance, swap, skew, rail drop, SFDR) and the tone stimulus |
+| `benches/` | one ngspice deck for each bench, their shared fixtures, the trimmed-bench runner, the model's parameter bench and the logic bench runner |
+| `flow/` | the decoder's OpenROAD configuration, its constraints and the script that runs the stock flow and reads its slack |
+| `scripts/` | the measurement code (linearity, settling, capacitance, power, impedance, swap, skew, latch closing, rail drop, model parameters, SFDR) and the tone stimulus |
 | `tests/` | tests of all of the above; `tests/faults/` holds the planted faults |
 | `signoff/` | `nictri.toml` (the circuit's rows), `nictri_array.toml` (the drawn cells and the array's own row), the copy of the locked limits, and `pending` |
 | `doc/` | datasheet, design review and design notes |
