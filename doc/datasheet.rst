@@ -10,8 +10,9 @@ Operation
 ---------
 
 The decoder samples ``code[5:0]`` on the rising edge of ``clk``. Each of the 16 slices then takes
-one of three states on the next falling edge, when the latch in every slice closes on the new
-controls.
+one of three states on the next falling edge, when the latch in every slice opens and passes the
+new controls to its switches. The latch closes again on the following rising edge, before the
+decoder's outputs move.
 
 .. list-table::
    :header-rows: 1
@@ -73,12 +74,33 @@ drives the macro's slice controls.
      - full-scale trim, offset binary, static, at vdda levels
    * - pos0 to pos15, neg0 to neg15, dmp0 to dmp15
      - input
-     - slice controls from the decoder, at vddd levels; they may change only while clk is high,
-       after the slice latches have closed (184 ps after the rising edge of clk at ff_hot, on the
-       schematic), and must be settled 1 ns before the falling edge
+     - slice controls from the decoder, at vddd levels; see the timing below
    * - outp, outn
      - output
      - current outputs, held by the receiver at 0.54 to 0.66 V
+
+The slice controls must respect the latches' window:
+
+.. list-table:: Slice control timing, from the rising edge of clk at the macro's pin
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Source
+   * - latest closing of the slice latches
+     - 510 ps (ss_hot and ss_cold), 318 ps (tt), 227 ps (ff_hot)
+     - extracted array, row latch_close (at most 550 ps)
+   * - earliest change of pos, neg and dmp
+     - 650 ps, the decoder's minimum output delay
+     - constraint of the routed decoder
+   * - latest settling of pos, neg and dmp
+     - 4 ns, 1 ns before the falling edge
+     - constraint of the routed decoder
+
+The routed decoder keeps its outputs until 0.811 ns after the edge at the fast Liberty corner and
+settles them by 2.291 ns at the slow one (flow bench). The decoder netlist that the transistor
+benches simulate is Yosys's unplaced netlist, which has no hold cells and changes its outputs 113
+ps after the edge at ff_hot, so those benches do not show the latch window.
 
 .. list-table:: nictri_decoder
    :header-rows: 1
@@ -102,11 +124,12 @@ drives the macro's slice controls.
      - output
      - the code was clamped in this cycle
 
-The decoder as synthesised, before placement, does not yet meet the hold requirement above: at
-ff_hot its outputs change 113 ps after the rising edge of clk, before the slice latches close, so a
-new code reaches the outputs half a clock early (a transient of the power bench's deck at ff_hot,
-schematic netlists). The placed decoder is to carry a minimum output delay that holds its outputs
-until the latches have closed; until then this stands open in ``signoff/pending``.
+The decoder as synthesised, before placement, does not meet the hold requirement above: at ff_hot
+its outputs change 113 ps after the rising edge of clk, before the slice latches close, so a new
+code reaches the outputs half a clock early (a transient of the power bench's deck at ff_hot,
+schematic netlists). Use the routed decoder of the flow bench, which carries the minimum output
+delay. No transistor run of the routed decoder driving the array has been made yet, so this stands
+open in ``signoff/pending``.
 
 Trim
 ----
@@ -133,12 +156,14 @@ corner and sample, and every trimmed bench prints the chosen ``trim_code`` and `
 Characteristics
 ---------------
 
-The table comes from the sign-off run of ``.ci/run`` on a clean clone of commit 5f21cd2, started
-at 22:57 UTC on 22 December 2026 on 8 cores, which ended in ``SIGNOFF OPEN`` for the circuit's rows
-and ``SIGNOFF PASS`` for the drawn array. Every figure but two is simulated on the schematic
-netlists, with the array's estimated wire loads. rail_drop is computed from the drawn straps, and
-switching_skew is simulated on the extracted array. Rows that are missed or not built are listed
-with their reasons in ``signoff/pending``.
+The table comes from the sign-off run of ``.ci/run`` on a clean clone of commit 2d60fcb, started
+at 00:15 UTC on 23 December 2026 on 8 cores, which ended in ``SIGNOFF OPEN`` for the circuit's rows
+and ``SIGNOFF PASS`` for the drawn array. The circuit's figures are simulated on the schematic
+netlists, with the array's estimated wire loads. sfdr and model_agreement come from the real-number
+model with parameters measured on those netlists. rail_drop is computed from the drawn straps, and
+switching_skew and latch_close are simulated on the extracted array. The logic rows come from
+Icarus and the flow rows from the routed decoder. Rows that are missed are listed with their
+reasons in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -228,6 +253,56 @@ with their reasons in ``signoff/pending``.
      - 70.35
      - 4 runs, 6.608 (tt) to 70.35 (ss_hot)
      - fF
+   * - sfdr (missed, model)
+     - min 60
+     - 56.02
+     - 32 runs, 56.02 (ff_hot) to 66.98 (tt), 17 under 60
+     - dB
+   * - sfdr_stretch (stretch, missed, model)
+     - min 64
+     - 56.02
+     - 32 runs, 29 under 64
+     - dB
+   * - model_agreement (model)
+     - max 2
+     - -0.1875
+     - 4 runs, -0.1875 (ss_hot) to -0.064 (ff_hot)
+     - %
+   * - logic_bench (Icarus)
+     - max 0
+     - 0
+     - 1 run
+     - failures
+   * - logic_reset (Icarus)
+     - max 0
+     - 0
+     - 1 run
+     - unknown outputs
+   * - route_violations (flow)
+     - max 0
+     - 0
+     - 1 run
+     -
+   * - setup_slack_slow (flow)
+     - min 0
+     - 1.709
+     - 1 run
+     - ns
+   * - hold_slack_slow (flow)
+     - min 0
+     - 0.289
+     - 1 run
+     - ns
+   * - setup_slack_fast (flow)
+     - min 0
+     - 3.03
+     - 1 run
+     - ns
+   * - hold_slack_fast (flow)
+     - min 0
+     - 0.122
+     - 1 run
+     - ns
    * - rail_drop
      - max 0.05
      - 0.01038
@@ -237,4 +312,9 @@ with their reasons in ``signoff/pending``.
      - max 10
      - 7.423
      - 3 runs, 3.863 (ff_hot) to 7.423 (ss_hot)
+     - ps
+   * - latch_close (extracted array)
+     - max 550
+     - 510.0
+     - 3 runs, 227.2 (ff_hot) to 510.0 (ss_hot)
      - ps

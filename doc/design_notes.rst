@@ -1261,7 +1261,10 @@ same delay without mismatch.
      - 59.44
      - 35.15 MHz
 
-The eight tt samples gave 57.79 to 66.98 dB, three of them under 60 dB. model_agreement is met at
+The eight tt samples gave 57.79 to 66.98 dB, three of them under 60 dB. In the sign-off run of
+commit 2d60fcb (``.ci/run`` on a clean clone, 8 samples at each corner) the 32 samples gave 56.02
+dB (ff_hot sample 2) to 66.98 dB, 17 of them under 60 dB. The worst sample of each corner was
+57.79 dB at tt, 57.94 dB at ss_cold, 58.60 dB at ss_hot and 56.02 dB at ff_hot. model_agreement is met at
 every corner. sfdr is missed at ss_cold and ff_hot without mismatch and in three tt samples, and no
 attempt has been made on it yet. The largest spur is the third harmonic of the tone at 35.15 MHz at
 three corners. The transition charges are the largest dynamic term in the file, up to 36 fC for a
