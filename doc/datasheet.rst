@@ -153,6 +153,29 @@ slice controls held directly at codes +16 and -16:
 The procedure never sets a code outside 0 to 15. The benches run it on the transistors at every
 corner and sample, and every trimmed bench prints the chosen ``trim_code`` and ``ifs_ma``.
 
+The trim bench chose these codes without mismatch in the sign-off run of commit 2d60fcb (schematic
+netlists). Over the 20 mismatch samples of each corner in the same run the INL bench chose codes
+from 2 (ff_hot) to 13 (ss_cold).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trim code
+     - Full scale after trim (mA)
+   * - tt
+     - 6
+     - 2.3895
+   * - ss_cold
+     - 11
+     - 2.3901
+   * - ss_hot
+     - 8
+     - 2.3985
+   * - ff_hot
+     - 4
+     - 2.4056
+
 Characteristics
 ---------------
 
