@@ -1,10 +1,6 @@
 # Nictri current-source array
 
-set root [file normalize [file join [file dirname [info script]] ..]]
-set build [file join $root build layout]
-if {[info exists ::env(NICTRI_LAYOUT_DIR)]} {
-    set build [file normalize $::env(NICTRI_LAYOUT_DIR)]
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # Slice devices
 # The PMOS source keeps the schematic's 14 fingers of 15 um as two units of 7, since 14 fingers do
@@ -39,23 +35,6 @@ set trunk_width {pgrid 8.0 ngrid 16.0}
 set hot_rise [expr {85.0 - 25.0}]
 set rs_rail [expr {0.021 * (1.0 + 3700e-6 * $hot_rise)}]
 set rs_trunk [expr {0.0145 * (1.0 + 3800e-6 * $hot_rise)}]
-
-proc report {text} {
-    puts "layout: $text"
-}
-
-proc um {value} {
-    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {type x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $type
-}
-
-proc square {type x y half} {
-    rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
 
 # Unit geometry from the kit generator's rules
 # Positions follow mos_draw and mos_device: fingers share diffusion with the drain west of finger 0,

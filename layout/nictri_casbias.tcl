@@ -1,10 +1,6 @@
 # Nictri cascode bias cell
 
-set root [file normalize [file join [file dirname [info script]] ..]]
-set build [file join $root build layout]
-if {[info exists ::env(NICTRI_LAYOUT_DIR)]} {
-    set build [file normalize $::env(NICTRI_LAYOUT_DIR)]
-}
+source [file join [file dirname [info script]] common.tcl]
 
 set cell nictri_casbias
 set finger_limit 15.0
@@ -45,23 +41,6 @@ set track_vbnc {49.5 50.5}
 set trunk_width 1.2
 set nb_trunk {93.5 95.0}
 set drawn {}
-
-proc report {text} {
-    puts "layout: $text"
-}
-
-proc um {value} {
-    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {type x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $type
-}
-
-proc square {type x y half} {
-    rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
 
 proc at {name} {
     return [dict get $::place $name]

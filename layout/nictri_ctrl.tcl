@@ -1,10 +1,6 @@
 # Nictri slice control cell
 
-set root [file normalize [file join [file dirname [info script]] ..]]
-set build [file join $root build layout]
-if {[info exists ::env(NICTRI_LAYOUT_DIR)]} {
-    set build [file normalize $::env(NICTRI_LAYOUT_DIR)]
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # Cell frame
 set cell_width 25.0
@@ -110,26 +106,8 @@ latch latches ln neg 3.4
 latch latches lp pos 10.25
 latch clocks ld dmp 14.0
 
-proc report {text} {
-    puts "layout: $text"
-}
-
-proc um {value} {
-    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
-}
-
 proc snap {value} {
     return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {type x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $type
-}
-
-proc square {type x y half} {
-    rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 # Draw a vertical metal2 line between two via centres

@@ -1,10 +1,6 @@
 # Nictri slice switch cell
 
-set root [file normalize [file join [file dirname [info script]] ..]]
-set build [file join $root build layout]
-if {[info exists ::env(NICTRI_LAYOUT_DIR)]} {
-    set build [file normalize $::env(NICTRI_LAYOUT_DIR)]
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # Cell frame
 # The strip pitch is 25 um with the top edge at y = 0. Only the buses and the gate stubs reach the
@@ -76,25 +72,6 @@ set x_kill_p 8.0
 set x_cap 5.2
 set y_cap -2.6
 set y_island -7.95
-
-proc report {text} {
-    puts "layout: $text"
-}
-
-proc um {value} {
-    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {type x1 y1 x2 y2} {
-    if {$x1 > $x2} {lassign [list $x1 $x2] x2 x1}
-    if {$y1 > $y2} {lassign [list $y1 $y2] y2 y1}
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $type
-}
-
-proc square {type x y half} {
-    rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
 
 # Horizontal and vertical wires of a given width
 proc hwire {type x1 x2 y width} {

@@ -35,7 +35,7 @@ leaf-layouts: $(LEAF_GDS)
 
 # Draw one leaf cell
 # Magic exits 0 when it never reaches the script, so the GDS is checked as well.
-$(LEAF_GDS): build/layout/%.gds: layout/%.tcl
+$(LEAF_GDS): build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p build/layout
 	@rm -f $@ build/layout/$*.mag
 	@echo "magic: $<"
@@ -73,7 +73,7 @@ endef
 array-layout:
 	$(LAYOUT_RUN)
 
-$(LAYOUT_GDS): layout/nictri_array.tcl $(LEAF_GDS)
+$(LAYOUT_GDS): layout/nictri_array.tcl layout/common.tcl $(LEAF_GDS)
 	$(LAYOUT_RUN)
 
 # Run the kit's KLayout deck on one thread

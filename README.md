@@ -121,7 +121,7 @@ signed off; `SIGNOFF OPEN` means that everything that failed is on the pending l
 | `spice/` | `nictri_slice.spice`, `nictri_array.spice` and `nictri.spice`, the levels above the leaves |
 | `rtl/` | `nictri_decoder.sv` and the script that writes its cell netlist as SPICE |
 | `model/` | `nictri_model.sv`, the real-number model of the slices and their load, and the tone testbench |
-| `layout/` | one Magic script for each drawn cell (`nictri_ctrl.tcl`, `nictri_switch.tcl`, `nictri_casbias.tcl`, `nictri_array.tcl`), the picture's generator, and the configuration of the INL run on the drawn array |
+| `layout/` | one Magic script for each drawn cell (`nictri_ctrl.tcl`, `nictri_switch.tcl`, `nictri_casbias.tcl`, `nictri_array.tcl`) with the helpers they share (`common.tcl`), the picture's generator, and the configuration of the INL run on the drawn array |
 | `benches/` | one ngspice deck for each bench, their shared fixtures, the trimmed-bench runner, the model's parameter bench and the logic bench runner |
 | `flow/` | the decoder's OpenROAD configuration, its constraints and the script that runs the stock flow and reads its slack |
 | `scripts/` | the measurement code (linearity, settling, capacitance, power, impedance, swap, skew, latch closing, rail drop, model parameters, SFDR) and the tone stimulus |
