@@ -1271,3 +1271,19 @@ three corners. The transition charges are the largest dynamic term in the file, 
 change between +1 and -1, which the parameter notes above read as the slow tail of the current step
 that the settling row also misses. A section that settles in time is therefore the first candidate
 for this row as well.
+
+Two faults of the model's first cut were found in a reading of the model and its parameter bench
+after the sign-off run above, and are not mended yet, so the sfdr figures above carry them:
+
+* The dump capacitor is counted twice. The slice's AC deck measures the dump state with the kill
+  switches on, so the dump state's c_outp_ff and c_outn_ff already hold the dump capacitor, and
+  the model adds dump_cap_ff (6.3 fF at tt) on top for every slice in dump. The model should keep
+  the state capacitances as measured and use dump_cap_ff only for the charge that the capacitor
+  brings back when it rejoins its output.
+* The output conductance is counted twice, as the parameter notes above say: the slice currents are
+  steps of levels read at the fixture's output voltages, and the model adds g (V - 0.6) to them.
+  The slice currents should be referred to 0.6 V with each level's conductance before they are
+  written.
+
+Both change the code-dependent part of the output, so the sfdr figures must be taken again once
+they are mended.
