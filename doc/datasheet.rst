@@ -68,7 +68,9 @@ drives the macro's slice controls.
      - 100 MHz clock; the slices switch on its falling edge
    * - iref
      - input
-     - 25 uA reference current into the macro
+     - 25 uA reference current into the drain of a diode-connected NMOS stacked on a second one,
+       so the reference source must hold its current with its output at their two gate-source
+       voltages, which are highest at ss_cold, with vdda at 1.08 V
    * - trim0 to trim3
      - input
      - full-scale trim, offset binary, static, at vdda levels
@@ -135,11 +137,13 @@ Trim
 ----
 
 ``trim[3:0]`` is offset binary. Code 8 gives the nominal master current, each step adds 1% and the
-range is -8% to +7%. The mirror is centred so that the code chosen at every corner and sample lies
-from 2 to 13.
+range is -8% to +7%. With the benches' reference, a 25 uA source with 1 Mohm to ground, the code
+chosen at every corner and sample lies from 2 to 13. A reference that delivers the whole 25 uA into
+iref needs lower codes, with less margin at ff_hot.
 
-Trim the macro as follows, with clk held low so that the slice latches are transparent and the
-slice controls held directly at codes +16 and -16:
+Start only once the bias has settled after power-up or after iref is applied. That settling time
+has not been measured. Trim the macro as follows, with clk held low so that the slice latches are
+transparent and the slice controls held directly at codes +16 and -16:
 
 1. Read the full scale F = (I(+16) - I(-16)) / 2 at trim code 8. If it is not within 15% of 2.4 mA,
    stop: the reference or the outputs are not connected as they should be.
@@ -150,12 +154,15 @@ slice controls held directly at codes +16 and -16:
 4. At the chosen code, check that I(+16) and -I(-16) agree within 1% and that F lies within 1% of
    2.4 mA.
 
+The full scale stays within 1% only at the supply and temperature at which the trim was run. A held
+code does not keep it there when they change, so repeat the trim at the operating point.
+
 The procedure never sets a code outside 0 to 15. The benches run it on the transistors at every
 corner and sample, and every trimmed bench prints the chosen ``trim_code`` and ``ifs_ma``.
 
-The trim bench chose these codes without mismatch in the sign-off run of commit 2d60fcb (schematic
-netlists). Over the 20 mismatch samples of each corner in the same run the INL bench chose codes
-from 2 (ff_hot) to 13 (ss_cold).
+The trim bench chose these codes with that reference, without mismatch, in the sign-off run of
+commit 2d60fcb (schematic netlists). Over the 20 mismatch samples of each corner in the same run
+the INL bench chose codes from 2 (ff_hot) to 13 (ss_cold).
 
 .. list-table::
    :header-rows: 1
@@ -251,7 +258,7 @@ reasons in ``signoff/pending``.
      - 2.506
      - 1 run
      - mW
-   * - function_tt (tt)
+   * - function_tt (tt, schematic; fails on the extracted array)
      - max 2
      - 1.229
      - 1 run

@@ -46,7 +46,7 @@ stands in `signoff/pending` with its reason.
 | z_ratio_supply (missed) | max 1.15 | 4.976 | 12 runs, 1.03 to 4.976 |  |
 | cout_variation (tt) | max 15 | 9.555 | 1 run | % |
 | power (tt) | max 4 | 2.506 | 1 run | mW |
-| function_tt (tt) | max 2 | 1.229 | 1 run | LSB |
+| function_tt (tt, schematic; fails on the extracted array) | max 2 | 1.229 | 1 run | LSB |
 | function (missed at ss_cold) | max 2 | 3.788 | 4 runs, 0.4876 (ff_hot) to 3.788 (ss_cold) | LSB |
 | idle_dump | min 60 | 73.82 | 4 runs, 73.82 to 79.88 | uA |
 | vdump_excursion (missed) | max 10 | 26.66 | 4 runs, 17.22 (tt) to 26.66 (ss_hot) | mV |
